@@ -1,0 +1,144 @@
+stability: loop gain of the feedback loops with their real loads
+* ------------------------------------------------------------------
+* stability.sp: loop gain and phase margin, Tian's method
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------
+
+vdd     vdd      0        {vdd}
+iib     vdd      ibias    20u
+xbias   ibias    vbn      vbp      vdd  0  bias
+
+* ------------------------------------------------------------------
+* Reference, input buffer, one bank and the recombiner
+* ------------------------------------------------------------------
+
+* vref with its loop open between drv_vref (vm) and in_vref
+xvref   drv_vref in_vref  vdd      0    vref
+vsp     sp       0        0.9
+vsn     sn       0        0.9
+rsp     sp       inp      50
+rsn     sn       inn      50
+xin     inp      inn      bp       bn   drv_vref  vbn  vbp  vdd  0  input_buffer
+
+* bank of path 0: cap 0 written from 0.9 V and read, so one inverter
+* drives each read node; the positive load's loop is open at in_load
+vbk     bkin     0        0.9
+xbank   bkin     bkin
++ vdd 0 0 0 0 0 0 0
++ vdd 0 0 0 0 0 0 0
++ 0 vdd vdd vdd vdd vdd vdd vdd
++ drv_load rdn in_load rdn vdd 0 bank
+
+* recombiner with path 0 enabled, the other inputs at vm
+xrec    drv_load drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref
++ rdn drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref
++ vdd 0 0 0 0 0 0 0
++ 0 vdd vdd vdd vdd vdd vdd vdd
++ sump sumn drv_vref vbn vdd 0 recombiner
+
+* ------------------------------------------------------------------
+* Driver and loads
+* ------------------------------------------------------------------
+
+xdriver sump     sumn     outp     outn  vdd  0  vbn  drv_cmfb  in_cmfb  driver
+cloadp  outp     0        1p
+rloadp  outp     0        2k
+cloadn  outn     0        1p
+rloadn  outn     0        2k
+
+* ------------------------------------------------------------------
+* Probes
+* ------------------------------------------------------------------
+
+* Each loop is broken by a pair of sources between its input node in_NAME
+* and its driving node drv_NAME: vp_NAME in series and ip_NAME into the
+* input. At zero they leave the loop closed, so a second loop is added
+* with its own pair and its NAME in the loops list of the control block.
+
+* cmfb: driven by the sensed common mode (cmo), into the amplifier (cmi)
+vp_cmfb in_cmfb  drv_cmfb dc 0 ac 0
+ip_cmfb 0        in_cmfb  dc 0 ac 0
+
+* vref: its self-biased inverter, output vm into input vin
+vp_vref in_vref  drv_vref dc 0 ac 0
+ip_vref 0        in_vref  dc 0 ac 0
+
+* load: the positive self-biased load of a bank, read node into its gates
+vp_load in_load  drv_load dc 0 ac 0
+ip_load 0        in_load  dc 0 ac 0
+
+.control
+set num_threads=1
+set loops = ( cmfb vref load )
+
+let worst = 1000
+foreach loop $loops
+
+  * Middlebrook's general result, equal to Tian's: T = (Tv Ti - 1)/(Tv + Ti + 2)
+  * with Tv = -v(drv)/v(in) under voltage injection and Ti the ratio of the
+  * currents into the driving and input sides under current injection
+
+  * voltage injection
+  alter vp_$loop acmag = 1
+  alter ip_$loop acmag = 0
+  ac dec 100 10k 10g
+  set vplot = $curplot
+  let tv = -v(drv_$loop)/v(in_$loop)
+
+  * current injection
+  alter vp_$loop acmag = 0
+  alter ip_$loop acmag = 1
+  ac dec 100 10k 10g
+  set iplot = $curplot
+  let ti = i(vp_$loop)/(1 - i(vp_$loop))
+  let tloop = (ti*{$vplot}.tv - 1)/(ti + {$vplot}.tv + 2)
+  alter ip_$loop acmag = 0
+
+  * unity-gain crossing, interpolated in log frequency
+  let mag_db = db(tloop)
+  let phase = 180/pi*cph(tloop)
+  let dc_db = mag_db[0]
+  let npts = length(mag_db)
+  let k = 1
+  let found = 0
+  while k < npts
+    if found = 0
+      if mag_db[k-1] >= 0
+        if mag_db[k] < 0
+          let frac = mag_db[k-1]/(mag_db[k-1] - mag_db[k])
+          let lf = log10(frequency[k-1]) + frac*(log10(frequency[k]) - log10(frequency[k-1]))
+          let ugf = 10^lf
+          let ph_ugf = phase[k-1] + frac*(phase[k] - phase[k-1])
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+
+  * a loop that never crosses 0 dB from above has no margin to report
+  if found = 0
+    echo "error: loop $loop has no unity-gain crossing"
+    let pm = -180
+    let ugf = 0
+  else
+    let pm = 180 + real(ph_ugf)
+  end
+  let ugf_mhz = real(ugf)/1e6
+  let dc_gain = real(dc_db)
+  echo "pm_{$loop}_deg = $&pm"
+  echo "ugf_{$loop}_mhz = $&ugf_mhz"
+  echo "dc_gain_{$loop}_db = $&dc_gain"
+  if pm < worst
+    let worst = pm
+  end
+  destroy $iplot
+  destroy $vplot
+end
+
+echo "phase_margin_deg = $&worst"
+.endc
+.end

@@ -1,0 +1,39 @@
+tiller-tap tap bench: f0 bursts at codes 8, 4 and 1
+
+* ------------------------------------------------------------------
+* stimulus
+* ------------------------------------------------------------------
+
+* 200 mVpp differential f0 bursts, 30 ns raised-cosine envelope
+.param f0 = 101.5625e6
+.func burst(t, s) = { (t >= s && t <= s + 30n) ? 0.5 * (1 - cos(6.283185307 * (t - s) / 30n)) * sin(6.283185307 * f0 * (t - s)) : 0 }
+bsp   sp 0 v = 0.9 + 0.05 * (burst(time, 20n) + burst(time, 175n) + burst(time, 308n))
+bsn   sn 0 v = 0.9 - 0.05 * (burst(time, 20n) + burst(time, 175n) + burst(time, 308n))
+
+* Code 8 to 232 ns, 4 to 306 ns, then 1. Each burst leaves the tap at
+* least a frame after its code is set, so every path has taken it up.
+vrst  rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+vc0   code0 0 pwl(0 0 306n 0 306.05n {vdd})
+vc1   code1 0 0
+vc2   code2 0 pwl(0 0 232n 0 232.05n {vdd} 306n {vdd} 306.05n 0)
+vc3   code3 0 pwl(0 {vdd} 232n {vdd} 232.05n 0)
+
+.include $ROOT/benches/fixture.inc
+
+* ------------------------------------------------------------------
+* run
+* ------------------------------------------------------------------
+.option klu
+.control
+set num_threads=1
+save v(sp) v(sn) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(vsup)
+tran 100p 380n
+let vin = v(sp) - v(sn)
+let vout = v(outp) - v(outn)
+let code = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vsup)
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+wrdata tap.dat vin vout code
+.endc
+.end

@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------
+* input_buffer.spice: AC-coupled all-NMOS push-pull follower
+* ------------------------------------------------------------------
+.subckt input_buffer inp inn outp outn vm vbn vbp vdd vss
+
+* positive output
+* pull-up follows inp, pull-down is driven from inn
+XUPP  vdd   gupp  outp  vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
+XDNP  outp  gdnp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
+
+* negative output
+XUPN  vdd   gupn  outn  vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
+XDNN  outn  gdnn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
+
+* coupling, 3 pF into 26 kohm with the gate: 1.8 MHz corner, 90 ns
+XCUPP inp   gupp              sky130_fd_pr__cap_mim_m3_1  w=38 l=38
+XCDNN inp   gdnn              sky130_fd_pr__cap_mim_m3_1  w=38 l=38
+XCUPN inn   gupn              sky130_fd_pr__cap_mim_m3_1  w=38 l=38
+XCDNP inn   gdnp              sky130_fd_pr__cap_mim_m3_1  w=38 l=38
+XRUPP vbup  gupp  vss         sky130_fd_pr__res_high_po   w=0.35 l=24
+XRUPN vbup  gupn  vss         sky130_fd_pr__res_high_po   w=0.35 l=24
+XRDNP vbdn  gdnp  vss         sky130_fd_pr__res_high_po   w=0.35 l=24
+XRDNN vbdn  gdnn  vss         sky130_fd_pr__res_high_po   w=0.35 l=24
+
+* fast settle at power-up
+* Diode pairs across the bias resistors conduct only for several hundred
+* mV, far above the signal, and take the coupled gates most of the way.
+XFUPA vbup  vbup  gupp  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFUPB gupp  gupp  vbup  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFUNA vbup  vbup  gupn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFUNB gupn  gupn  vbup  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFDPA vbdn  vbdn  gdnp  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFDPB gdnp  gdnp  vbdn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFDNA vbdn  vbdn  gdnn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFDNB gdnn  gdnn  vbdn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull-up replica, 1/10 of the follower with its source on vm
+* The 80 uA it puts into vm is taken out again by the sink below it.
+* At 1/40 the replica slewed the coupled gates for 0.5 us at power-up.
+XRUP  vbup  vbup  vm    vss   sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSUP  vbup  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32  l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
+XKUP  vm    vbn   vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* pull-down replica, 1/10, 80 uA
+XRDN  vbdn  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSDN  vbdn  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32  l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+.ends input_buffer
