@@ -7,9 +7,17 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tap test signoff check clean
+.PHONY: all deps tap test signoff check clean
 
-all: sequencer
+all: deps sequencer
+
+# Python packages the benches and tests import
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -e . "cocotb>=2,<3" pytest
+	@touch $@
 
 include mk/*.mk
 
@@ -27,6 +35,8 @@ signoff: all
 	done
 
 check: test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

@@ -76,3 +76,13 @@ ronn  outn 0 2k
 .ic v(xdut.xb5.cp0)={vdd/2} v(xdut.xb5.cp1)={vdd/2} v(xdut.xb5.cp2)={vdd/2} v(xdut.xb5.cp3)={vdd/2} v(xdut.xb5.cp4)={vdd/2} v(xdut.xb5.cp5)={vdd/2} v(xdut.xb5.cp6)={vdd/2} v(xdut.xb5.cp7)={vdd/2} v(xdut.xb5.cn0)={vdd/2} v(xdut.xb5.cn1)={vdd/2} v(xdut.xb5.cn2)={vdd/2} v(xdut.xb5.cn3)={vdd/2} v(xdut.xb5.cn4)={vdd/2} v(xdut.xb5.cn5)={vdd/2} v(xdut.xb5.cn6)={vdd/2} v(xdut.xb5.cn7)={vdd/2}
 .ic v(xdut.xb6.cp0)={vdd/2} v(xdut.xb6.cp1)={vdd/2} v(xdut.xb6.cp2)={vdd/2} v(xdut.xb6.cp3)={vdd/2} v(xdut.xb6.cp4)={vdd/2} v(xdut.xb6.cp5)={vdd/2} v(xdut.xb6.cp6)={vdd/2} v(xdut.xb6.cp7)={vdd/2} v(xdut.xb6.cn0)={vdd/2} v(xdut.xb6.cn1)={vdd/2} v(xdut.xb6.cn2)={vdd/2} v(xdut.xb6.cn3)={vdd/2} v(xdut.xb6.cn4)={vdd/2} v(xdut.xb6.cn5)={vdd/2} v(xdut.xb6.cn6)={vdd/2} v(xdut.xb6.cn7)={vdd/2}
 .ic v(xdut.xb7.cp0)={vdd/2} v(xdut.xb7.cp1)={vdd/2} v(xdut.xb7.cp2)={vdd/2} v(xdut.xb7.cp3)={vdd/2} v(xdut.xb7.cp4)={vdd/2} v(xdut.xb7.cp5)={vdd/2} v(xdut.xb7.cp6)={vdd/2} v(xdut.xb7.cp7)={vdd/2} v(xdut.xb7.cn0)={vdd/2} v(xdut.xb7.cn1)={vdd/2} v(xdut.xb7.cn2)={vdd/2} v(xdut.xb7.cn3)={vdd/2} v(xdut.xb7.cn4)={vdd/2} v(xdut.xb7.cn5)={vdd/2} v(xdut.xb7.cn6)={vdd/2} v(xdut.xb7.cn7)={vdd/2}
+
+* The clocks start as at the end of slot 7, just before ph0 rises: e3 of
+* path 6 and the write windows of paths 1 to 5 on. Left to the operating
+* point, the latches sit half-way, every stage-3 tail conducts, and the
+* summing nodes start 0.2 V low, which the driver's coupling then takes
+* more than 100 ns to forget.
+.ic v(xdut.xclk.eq0)={0} v(xdut.xclk.eqb0)={vdd} v(xdut.xclk.eq1)={0} v(xdut.xclk.eqb1)={vdd} v(xdut.xclk.eq2)={0} v(xdut.xclk.eqb2)={vdd} v(xdut.xclk.eq3)={0} v(xdut.xclk.eqb3)={vdd}
+.ic v(xdut.xclk.eq4)={0} v(xdut.xclk.eqb4)={vdd} v(xdut.xclk.eq5)={0} v(xdut.xclk.eqb5)={vdd} v(xdut.xclk.eq6)={vdd} v(xdut.xclk.eqb6)={0} v(xdut.xclk.eq7)={0} v(xdut.xclk.eqb7)={vdd}
+.ic v(xdut.xclk.wq0)={0} v(xdut.xclk.wqb0)={vdd} v(xdut.xclk.wq1)={vdd} v(xdut.xclk.wqb1)={0} v(xdut.xclk.wq2)={vdd} v(xdut.xclk.wqb2)={0} v(xdut.xclk.wq3)={vdd} v(xdut.xclk.wqb3)={0}
+.ic v(xdut.xclk.wq4)={vdd} v(xdut.xclk.wqb4)={0} v(xdut.xclk.wq5)={vdd} v(xdut.xclk.wqb5)={0} v(xdut.xclk.wq6)={0} v(xdut.xclk.wqb6)={vdd} v(xdut.xclk.wq7)={0} v(xdut.xclk.wqb7)={vdd}

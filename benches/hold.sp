@@ -21,7 +21,9 @@ vc3   code3 0 pwl(0 0 195n 0 195.05n {vdd})
 * ------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------
-.option klu
+* XSPICE bridges drop trtol to 1 and double the run time; the analog
+* blocks are run at ngspice's usual 7.
+.option klu xtrtol=7
 .control
 set num_threads=1
 save v(sp) v(sn) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(vsup) i(vsup)

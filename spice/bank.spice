@@ -152,6 +152,11 @@ XHn7  hn7  pob7 vdd  vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.6
 * shared loads and read nodes
 * ------------------------------------------------------------------
 
+* The load's offset is common to the path's eight caps and is as large as
+* an inverter's, which the offset tones cannot afford. The load must be
+* auto-zeroed: during ww it rests at its own trip point, and a series read
+* capacitor ahead of stage 3 stores that level. Not built yet.
+
 * self-biased loads, an enabled inverter whose input (loadp, loadn) the
 * top joins to its output, so the stage gain is -1 and the read node
 * rests at V_M; the stability bench opens that loop
