@@ -175,7 +175,9 @@ ronn  outn 0 2k
 * ------------------------------------------------------------------
 * Settling is the last time a node is more than 10 mV from its value at
 * 2.5 us, counted from the end of the ramp. drift_mv is the worst move
-* over the last 0.5 us, to show that the end value is final.
+* over the last 0.5 us, to show that the end value is final. A read node
+* that ends more than 100 mV from vm has settled into the wrong state, and
+* counts as never settled (2400 ns).
 .option klu
 .control
 set num_threads=1
@@ -198,6 +200,17 @@ foreach node xdut.vm xdut.vbn xdut.vbp xdut.xin.gupp xdut.xin.gupn xdut.xin.gdnp
     let drift = move
   end
 end
+meas tran vmend find v(xdut.vm) at=2.5u
+let misplaced = 0
+foreach node xdut.rdp0 xdut.rdn0 xdut.rdp1 xdut.rdn1 xdut.rdp2 xdut.rdn2 xdut.rdp3 xdut.rdn3 xdut.rdp4 xdut.rdn4 xdut.rdp5 xdut.rdn5 xdut.rdp6 xdut.rdn6 xdut.rdp7 xdut.rdn7
+  meas tran vend find v($node) at=2.5u
+  if abs(vend - vmend) > 0.1
+    echo "wrong state: $node ends at $&vend, vm at $&vmend"
+    let misplaced = misplaced + 1
+    let worst = 2400
+  end
+end
+echo "misplaced_nodes = $&misplaced"
 echo "settle_ns = $&worst"
 echo "drift_mv = $&drift"
 .endc

@@ -1,0 +1,29 @@
+Stage 3 starved at ss_cold
+==========================
+
+1. Failure
+----------
+
+The tap bench at ss_cold (ss, 1.62 V, -40 C) gave a burst error of -13.6 dB
+and a gain of -22.3 dB, against -29.7 dB and +2.7 dB at tt. The delay error
+was 63 ps. This is still open and on the pending list.
+
+2. Cause
+--------
+
+A diagnostic run at ss_cold, saving the bias and signal nodes, shows V_M at
+0.63 V and the read nodes of the bank at about 0.46 to 0.51 V while a cap is
+read. The stage-1 CS device is biased from V_M at its gate, so at ss_cold it
+carries little current and its diode load sits high, which puts the stage-2
+input well above the inverter's trip point and pulls the read nodes down. The
+stage-3 pairs take those read nodes at their gates, and with an lvt VGS of
+about 0.6 V the tail sink has no headroom left: the summing nodes sit at
+1.60 V of 1.62 V, so each pair carries about 14 uA of its 100 uA.
+
+3. Fix
+------
+
+Not made yet. Stage 1 needs a defined current and an output common mode
+that tracks V_M (for example a replica-set gate bias in the input buffer),
+and stage 3 needs an input stage that works at a common mode of 0.5 V at
+ss_cold, such as a PMOS pair or a level shift ahead of an NMOS pair.
