@@ -1,4 +1,7 @@
 tiller-tap band bench: three coherent tones at code 1
+* ------------------------------------------------------------------
+* band.sp: gain flatness of three tones at code 1
+* ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
 * stimulus

@@ -1,4 +1,7 @@
 tiller-tap hold bench: f0 tone at code 1 then code 8, supply power
+* ------------------------------------------------------------------
+* hold.sp: code 1 against code 8 gain, and supply power
+* ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
 * stimulus

@@ -1,4 +1,7 @@
 tiller-tap load offset bench: stage-2 load and stage offset of one bank
+* ------------------------------------------------------------------
+* load_offset.sp: offset of the stage-2 loads with mismatch
+* ------------------------------------------------------------------
 
 * One bank, both sides written from the same 0.9 V, with mismatch. With every
 * inverter off the read nodes rest at the loads' own trip points, so their

@@ -37,7 +37,7 @@ xrec    drv_load drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref
 + rdn drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref
 + vdd 0 0 0 0 0 0 0
 + 0 vdd vdd vdd vdd vdd vdd vdd
-+ sump sumn drv_vref vbn vdd 0 recombiner
++ sump sumn vbn vdd 0 recombiner
 
 * ------------------------------------------------------------------
 * Driver and loads

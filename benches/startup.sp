@@ -1,4 +1,7 @@
 tiller-tap startup bench: supply ramp with clocks stopped
+* ------------------------------------------------------------------
+* startup.sp: settling after a supply ramp, clocks stopped
+* ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
 * supply ramp, clocks stopped, selects low

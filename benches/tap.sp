@@ -1,4 +1,7 @@
 tiller-tap tap bench: f0 bursts at codes 8, 4 and 1
+* ------------------------------------------------------------------
+* tap.sp: f0 bursts at codes 8, 4 and 1 through the whole tap
+* ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
 * stimulus

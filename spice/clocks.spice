@@ -61,47 +61,57 @@ XSC7 sb7  sck7 vdd vss clocks_inv wn=8 wp=16
 * ------------------------------------------------------------------
 
 * e3_x is set by ph[x+1] and reset by ph[x+2], so the enables tile
-* the frame and hand over on one edge.
-XEA0 pd2  eqb0 eq0   vdd vss clocks_nor2
-XEB0 pd1  eq0  eqb0  vdd vss clocks_nor2
+* the frame and hand over on one edge. The latch is of NANDs on the
+* inverted phases, so on either edge the rising one of e3_x and e3b_x
+* leads: the stage-3 drain switches make before they break.
+XEA0 pb1  eqb0 eq0   vdd vss clocks_nand2
+XEB0 pb2  eq0  eqb0  vdd vss clocks_nand2
 XEC0 eq0  en0  vdd vss clocks_inv wn=1 wp=2
 XED0 en0  e3_0 vdd vss clocks_inv wn=2 wp=4
-XEE0 e3_0 e3b_0 vdd vss clocks_inv wn=1 wp=2
-XEA1 pd3  eqb1 eq1   vdd vss clocks_nor2
-XEB1 pd2  eq1  eqb1  vdd vss clocks_nor2
+XEE0 eqb0 ebn0 vdd vss clocks_inv wn=1 wp=2
+XEF0 ebn0 e3b_0 vdd vss clocks_inv wn=2 wp=4
+XEA1 pb2  eqb1 eq1   vdd vss clocks_nand2
+XEB1 pb3  eq1  eqb1  vdd vss clocks_nand2
 XEC1 eq1  en1  vdd vss clocks_inv wn=1 wp=2
 XED1 en1  e3_1 vdd vss clocks_inv wn=2 wp=4
-XEE1 e3_1 e3b_1 vdd vss clocks_inv wn=1 wp=2
-XEA2 pd4  eqb2 eq2   vdd vss clocks_nor2
-XEB2 pd3  eq2  eqb2  vdd vss clocks_nor2
+XEE1 eqb1 ebn1 vdd vss clocks_inv wn=1 wp=2
+XEF1 ebn1 e3b_1 vdd vss clocks_inv wn=2 wp=4
+XEA2 pb3  eqb2 eq2   vdd vss clocks_nand2
+XEB2 pb4  eq2  eqb2  vdd vss clocks_nand2
 XEC2 eq2  en2  vdd vss clocks_inv wn=1 wp=2
 XED2 en2  e3_2 vdd vss clocks_inv wn=2 wp=4
-XEE2 e3_2 e3b_2 vdd vss clocks_inv wn=1 wp=2
-XEA3 pd5  eqb3 eq3   vdd vss clocks_nor2
-XEB3 pd4  eq3  eqb3  vdd vss clocks_nor2
+XEE2 eqb2 ebn2 vdd vss clocks_inv wn=1 wp=2
+XEF2 ebn2 e3b_2 vdd vss clocks_inv wn=2 wp=4
+XEA3 pb4  eqb3 eq3   vdd vss clocks_nand2
+XEB3 pb5  eq3  eqb3  vdd vss clocks_nand2
 XEC3 eq3  en3  vdd vss clocks_inv wn=1 wp=2
 XED3 en3  e3_3 vdd vss clocks_inv wn=2 wp=4
-XEE3 e3_3 e3b_3 vdd vss clocks_inv wn=1 wp=2
-XEA4 pd6  eqb4 eq4   vdd vss clocks_nor2
-XEB4 pd5  eq4  eqb4  vdd vss clocks_nor2
+XEE3 eqb3 ebn3 vdd vss clocks_inv wn=1 wp=2
+XEF3 ebn3 e3b_3 vdd vss clocks_inv wn=2 wp=4
+XEA4 pb5  eqb4 eq4   vdd vss clocks_nand2
+XEB4 pb6  eq4  eqb4  vdd vss clocks_nand2
 XEC4 eq4  en4  vdd vss clocks_inv wn=1 wp=2
 XED4 en4  e3_4 vdd vss clocks_inv wn=2 wp=4
-XEE4 e3_4 e3b_4 vdd vss clocks_inv wn=1 wp=2
-XEA5 pd7  eqb5 eq5   vdd vss clocks_nor2
-XEB5 pd6  eq5  eqb5  vdd vss clocks_nor2
+XEE4 eqb4 ebn4 vdd vss clocks_inv wn=1 wp=2
+XEF4 ebn4 e3b_4 vdd vss clocks_inv wn=2 wp=4
+XEA5 pb6  eqb5 eq5   vdd vss clocks_nand2
+XEB5 pb7  eq5  eqb5  vdd vss clocks_nand2
 XEC5 eq5  en5  vdd vss clocks_inv wn=1 wp=2
 XED5 en5  e3_5 vdd vss clocks_inv wn=2 wp=4
-XEE5 e3_5 e3b_5 vdd vss clocks_inv wn=1 wp=2
-XEA6 pd0  eqb6 eq6   vdd vss clocks_nor2
-XEB6 pd7  eq6  eqb6  vdd vss clocks_nor2
+XEE5 eqb5 ebn5 vdd vss clocks_inv wn=1 wp=2
+XEF5 ebn5 e3b_5 vdd vss clocks_inv wn=2 wp=4
+XEA6 pb7  eqb6 eq6   vdd vss clocks_nand2
+XEB6 pb0  eq6  eqb6  vdd vss clocks_nand2
 XEC6 eq6  en6  vdd vss clocks_inv wn=1 wp=2
 XED6 en6  e3_6 vdd vss clocks_inv wn=2 wp=4
-XEE6 e3_6 e3b_6 vdd vss clocks_inv wn=1 wp=2
-XEA7 pd1  eqb7 eq7   vdd vss clocks_nor2
-XEB7 pd0  eq7  eqb7  vdd vss clocks_nor2
+XEE6 eqb6 ebn6 vdd vss clocks_inv wn=1 wp=2
+XEF6 ebn6 e3b_6 vdd vss clocks_inv wn=2 wp=4
+XEA7 pb0  eqb7 eq7   vdd vss clocks_nand2
+XEB7 pb1  eq7  eqb7  vdd vss clocks_nand2
 XEC7 eq7  en7  vdd vss clocks_inv wn=1 wp=2
 XED7 en7  e3_7 vdd vss clocks_inv wn=2 wp=4
-XEE7 e3_7 e3b_7 vdd vss clocks_inv wn=1 wp=2
+XEE7 eqb7 ebn7 vdd vss clocks_inv wn=1 wp=2
+XEF7 ebn7 e3b_7 vdd vss clocks_inv wn=2 wp=4
 
 * ------------------------------------------------------------------
 * write and read windows
@@ -191,6 +201,13 @@ XDD7 nbn7 wr7  vdd vss clocks_inv wn=2 wp=4
 XN   y  a  vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XP   y  a  vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends clocks_inv
+
+.subckt clocks_nand2 a b y vdd vss
+XNA  y  a  m   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB  m  b  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA  y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB  y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends clocks_nand2
 
 .subckt clocks_nor2 a b y vdd vss
 XNA  y  a  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

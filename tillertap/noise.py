@@ -219,7 +219,7 @@ def bank(deck, written=None, read=None, inputs=("s1p", "s1n"),
 
 def stage3_and_driver(deck):
     # read nodes rdp0 to rdp7, path 0 enabled
-    connections = {"outp": "sump", "outn": "sumn", "vm": "vm", "vbn": "vbn",
+    connections = {"outp": "sump", "outn": "sumn", "vbn": "vbn",
                    "vdd": "supply", "vss": "0"}
     for path in PATHS:
         connections[f"inp{path}"] = f"rdp{path}"
