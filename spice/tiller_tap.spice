@@ -29,6 +29,14 @@ XCLK
 + vdd vss clocks
 
 * wire load estimates of the long lines
+CWPH0 ph0 vss 30f
+CWPH1 ph1 vss 30f
+CWPH2 ph2 vss 30f
+CWPH3 ph3 vss 30f
+CWPH4 ph4 vss 30f
+CWPH5 ph5 vss 30f
+CWPH6 ph6 vss 30f
+CWPH7 ph7 vss 30f
 CWBP  bp   vss 60f
 CWBN  bn   vss 60f
 CWS0  sck0 vss 20f
