@@ -116,10 +116,50 @@ pending is on ``signoff/pending`` with its reason.
        capacitor stores ahead of stage 3.
      - ``spurs`` offset tones with the auto-zero acting, pending.
 
-2. Checks that found nothing
+2. Outcome of the covering runs
+------------------------------
+
+The table gives what the covering benches showed in the whole sign-off run of
+the schematic, at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - ID
+     - Outcome
+   * - R0
+     - The tap delays codes 8, 4 and 1 by 161.88, 81.88 and 21.92 ns at tt
+       with a burst error of -29.0 dB. The sequencer bench finds no failure.
+   * - R1
+     - The coupled gates sit at least 0.20 V from either rail at every
+       corner, and the full-scale 120 MHz transient runs with the eight
+       samplers as load.
+   * - R2
+     - Still open at ss_cold. The stage-1 output rests 0.295 V above V_M and
+       the write residue is 54 %, against 0.027 % at tt. The tap misses its
+       burst error there (-13.4 dB).
+   * - R5
+     - Start-up settles in 569, 792 and 481 ns at tt, ss_cold and ff_hot. The
+       band gains are flat within 1.54 dB at every corner with the
+       fast-settle paths in place.
+   * - R6
+     - The slot average is within 0.43, 0.90 and 0.38 % of the static value
+       once the stage-3 currents are steered at the drains with
+       make-before-break enables; the common-mode ripple is 2.2 to 3.0 mV.
+   * - R8
+     - The output common mode is 0.850, 0.811 and 0.876 V, and the CMFB loop
+       has at least 98 degrees of phase margin.
+   * - R9
+     - The track time constant is 75, 61 and 90 ps.
+   * - R11
+     - The case holds: the load offset has a sigma of 3.6 mV over ten seeds
+       at tt against its 0.4 mV share.
+
+3. Checks that found nothing
 ----------------------------
 
 The reading also confirmed that codes 1 to 8 map to 20 ns times the code plus
 a latency of about 2 ns, that no cap is written and read at once, and that the
 selects change at least a slot away from the window edges. The tap bench at tt
-measured a latency of 2.37 ns.
+measured a latency of 1.89 ns.

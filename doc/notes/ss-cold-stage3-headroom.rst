@@ -4,9 +4,11 @@ Stage 3 starved at ss_cold
 1. Failure
 ----------
 
-The tap bench at ss_cold (ss, 1.62 V, -40 C) gave a burst error of -13.6 dB
-and a gain of -22.3 dB, against -29.7 dB and +2.7 dB at tt. The delay error
-was 63 ps. This is still open and on the pending list.
+The first tap run at ss_cold (ss, 1.62 V, -40 C) gave a burst error of
+-13.6 dB and a gain of -22.3 dB, against -29.7 dB and +2.7 dB at tt, and a
+delay error of 63 ps. In the whole sign-off run of the present circuit it gave
+-13.4 dB, a gain of -27.9 dB and a delay error of 140 ps. This is still open
+and on the pending list.
 
 2. Cause
 --------

@@ -3,7 +3,7 @@
 tiller-tap is a programmable delay tap on SKY130 for the self-interference
 canceller of a full-duplex receiver. It samples a differential 20 to 120 MHz
 IF at 400 MS/s and releases it 20 ns × code + L later, for codes 1 to 8, with
-a latency L of about 2.4 ns. The delay is built from an eight-path
+a latency L of about 1.9 ns at tt. The delay is built from an eight-path
 time-interleaved memory of three switched-capacitor stages. Stage 2 writes
 each sample during five slots of the frame instead of one, so its switches are
 about one eighth of the sampler's and its caps hold for up to eight frames
@@ -34,14 +34,53 @@ file in `spice/`.
 
 ## 2. Results
 
-The table gives the figures of the specification that have been run. Every
-figure comes from the schematic with estimated wire loads (no block is drawn
-yet) and names the `signoff sim` run that made it; the runs were made one bench
-and one corner at a time while designing. A figure of the model or of an
-extracted layout does not exist yet. The authoritative verdict is the last line
-of `signoff run signoff/tiller_tap.toml`.
+The figures below come from one whole run of `signoff run
+signoff/tiller_tap.toml` (the run that `.ci/run` makes), on the schematic with
+estimated wire loads, since no block is drawn yet. No figure of the model or
+of an extracted layout exists yet. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 105 C); noise is taken at 105 C at each
+corner's process and supply.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, burst error (dB) | ≤ -20 | -29.0 | | | met |
+| function, burst error (dB) | ≤ -20 | -29.0 | -13.4 | -27.4 | missed at ss_cold |
+| delay error (ps) | ≤ 50 | 24.6 | 139.6 | 29.6 | missed at ss_cold |
+| hold, code 8 less code 1 (dB) | ±0.5 | 0.003 | 0.077 | -0.010 | met |
+| band flatness (dB) | ≤ 2.5 | 1.48 | 1.48 | 1.54 | met |
+| noise at 105 C, estimate (mV rms) | ≤ 1.0 | 0.358 | 0.373 | 0.388 | met |
+| power (mW) | ≤ 50 | 19.3 | | | met |
+| startup settling (ns) | ≤ 1000 | 569 | 792 | 481 | met |
+| stability, worst phase margin (deg) | ≥ 45 | 99.4 | 98.0 | 103.9 | met |
+| sequencer failures, unknown outputs | 0, 0 | 0, 0 | | | met (Icarus) |
+| sfdr, offset_tones, model_gain | | | | | not built (model) |
+| setup_slack, hold_slack, route | | | | | not built (flow) |
+
+The same run holds the project's own rows for the design review, on the
+schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| gate_margin, input buffer (V) | ≥ 0.15 | 0.207 | 0.202 | 0.201 | met |
+| stage1_level, against V_M (V) | ±0.15 | +0.123 | +0.295 | -0.087 | missed at ss_cold |
+| track_tau (ps) | ≤ 150 | 74.6 | 61.2 | 90.2 | met |
+| write_residue (%) | ≤ 0.1 | 0.027 | 54.0 | 0.007 | missed at ss_cold |
+| slot_error, stage 3 (%) | ≤ 1 | 0.43 | 0.90 | 0.38 | met |
+| out_cm (V) | 0.8 to 1.0 | 0.850 | 0.811 | 0.876 | met |
+| load_offset, sigma of 10 seeds (mV) | ≤ 0.4 | 3.60 | | | missed |
+
+At tt the tap has a latency L of 1.89 ns and a gain of +1.2 dB at f0. Its
+output against the held input, delayed by 20 ns × code + L, is plotted below
+(`doc/tap_tt.png`, made by `python3 -m tillertap.plots` from the tap record
+at tt of that run).
+
+![tap output at codes 8, 4 and 1](doc/tap_tt.png)
+
+The ss_cold misses share one cause, described in
+`doc/notes/ss-cold-stage3-headroom.rst` and
+`doc/notes/bench-stage1-level.rst`: the trip-point-biased stages lose their
+current and headroom at 1.62 V and -40 C. Corners, mismatch and the drawn bank
+are the next steps of the design.
 
 Rows not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints.
@@ -61,7 +100,9 @@ The top cell `tiller_tap` (`spice/tiller_tap.spice`) has the ports below.
 
 The sequencer (`rtl/sequencer.sv`) takes ph[7:0], rst_n and code[3:0]. Code 0
 reads as 1 and codes 9 to 15 read as 8. rst_n is asynchronous and clears every
-select.
+select. Its co-simulation wrapper (`rtl/sequencer_cosim.sv`) has one input vector
+and four 32-bit output words, because the Icarus bridge of ngspice 45 carries
+at most 32 bits per port; `spice/sequencer_cosim.inc` is the ngspice side.
 
 ## 4. Set-up
 
@@ -109,7 +150,22 @@ in the Python package `tillertap`, with tests in `tests/`.
 
 ## 6. Run times
 
-CPU_TIMES
+The run times below are the wall times of each ngspice run in the whole
+`signoff run` on 8 cores, where every run takes one thread, so each is close to
+its CPU time.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tap, 380 ns | 534 s | 532 s | 560 s |
+| hold, 390 ns | 575 s | 549 s | 565 s |
+| band, 355 ns | 534 s | 496 s | 459 s |
+| frontend, 100 ns | 163 s | 143 s | 147 s |
+| startup, 2.5 µs | 64 s | 63 s | 70 s |
+| backend, 100 ns | 27 s | 25 s | 26 s |
+| stability, noise, load offset | under 10 s each | | |
+
+The whole `signoff run`, with both planted faults, took 17 minutes of wall time
+and 95 minutes of CPU time on 8 cores.
 
 ## 7. Documents
 
