@@ -164,8 +164,8 @@ its CPU time.
 | backend, 100 ns | 27 s | 25 s | 26 s |
 | stability, noise, load offset | under 10 s each | | |
 
-The whole `signoff run`, with both planted faults, took 17 minutes of wall time
-and 95 minutes of CPU time on 8 cores.
+The whole `signoff run`, with both planted faults, took 17 to 18 minutes of wall time
+and 95 to 100 minutes of CPU time on 8 cores, in two runs of the same circuit.
 
 ## 7. Documents
 
