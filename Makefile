@@ -16,7 +16,7 @@ deps: $(BUILD)/deps.stamp
 
 $(BUILD)/deps.stamp: pyproject.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install -q -e . "cocotb>=2,<3" pytest
+	$(PYTHON) -m pip install -q -e ".[test]"
 	@touch $@
 
 include mk/*.mk

@@ -24,14 +24,14 @@ def tap(record, png):
 
     # reference: held input, delayed by the code and the fitted latency
     dt = measure.step_of(t)
-    shift = np.rint((20e-9 * measure.code_in_force(code) + fit.latency) / dt).astype(int)
+    shift = np.rint((measure.FRAME * measure.code_in_force(code) + fit.latency) / dt).astype(int)
     held = measure.zoh(t, vin)
     index = np.clip(np.arange(len(t)) - shift, 0, len(t) - 1)
     reference = fit.gain * held[index] + fit.offset
 
     figure, axes = plt.subplots(len(bursts), 1, figsize=(7, 2.2 * len(bursts)))
     for axis, burst in zip(np.atleast_1d(axes), bursts):
-        start = burst.start + 20e-9 * burst.code - 2e-9
+        start = burst.start + measure.FRAME * burst.code - 2e-9
         window = (t >= start) & (t <= start + burst.end - burst.start + 8e-9)
         axis.plot(t[window] * 1e9, 1e3 * reference[window], lw=1, label="held input, delayed")
         axis.plot(t[window] * 1e9, 1e3 * vout[window], lw=1, label="output")
