@@ -171,6 +171,37 @@ def test_tone_fit_over_a_non_integer_cycle_count():
     assert np.angle(amplitude) == pytest.approx(0.4, abs=1e-9)
 
 
+def test_tones_fit_separates_close_tones_over_a_short_window():
+    t = 35e-9 + grid(160e-9)
+    tones = {21.875e6: 0.05, 71.875e6: 0.02, 121.875e6: 0.01}
+    y = 0.3 + sum(a * np.cos(2 * np.pi * f * t + f / 1e8)
+                  for f, a in tones.items())
+    amplitudes = measure.tones_fit(t, y, tones)
+    for (f, a), fitted in zip(tones.items(), amplitudes):
+        assert abs(fitted) == pytest.approx(a, rel=1e-9)
+        assert np.angle(fitted) == pytest.approx(f / 1e8, abs=1e-9)
+
+
+def test_tones_fit_refuses_a_window_too_short_to_tell_them_apart():
+    t = grid(2e-9)
+    with pytest.raises(ValueError, match="cannot fit tones"):
+        measure.tones_fit(t[:4], np.cos(t[:4] * 1e9), [20e6, 70e6, 120e6])
+    with pytest.raises(ValueError, match="no frequencies"):
+        measure.tones_fit(t, np.cos(t * 1e9), [])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tone_gains_db_are_per_tone_in_either_order(order):
+    t = grid(160e-9)
+    frequencies = [[21.875e6, 121.875e6][i] for i in order]
+    gains = [[-1.0, -2.5][i] for i in order]
+    x = sum(0.05 * np.cos(2 * np.pi * f * t) for f in frequencies)
+    y = sum(0.05 * 10**(g / 20) * np.sin(2 * np.pi * f * t)
+            for f, g in zip(frequencies, gains))
+    assert measure.tone_gains_db(t, x, y, frequencies) == \
+        pytest.approx(gains, abs=1e-6)
+
+
 def test_tone_gain_db_is_output_over_input():
     t = grid(160e-9)
     x = 0.1 * np.cos(2 * np.pi * F0 * t)

@@ -198,8 +198,9 @@ def test_hold_figures(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("change, codes, problem", [
-    (400e-9, (1.0, 8.0), "code 8 holds 100.000 ns, 190 ns needed"),
+    (400e-9, (1.0, 8.0), "code 8 holds 100.000 ns, 110 ns needed"),
     (250e-9, (8.0, 1.0), "expected 1 then 8"),
+    (120e-9, (1.0, 8.0), "code-1 window opens at 10.000 ns"),
 ])
 def test_hold_refuses_a_bad_code_column(capsys, tmp_path, change, codes,
                                         problem):
@@ -221,8 +222,9 @@ def test_hold_needs_supply_columns(capsys, tmp_path):
 # band
 # ------------------------------------------------------------------
 
-def test_band_figures_follow_the_hold_sinc(capsys, tmp_path):
-    record = band_record(grid(360e-9, RECORD))
+@pytest.mark.parametrize("length", [195e-9, 360e-9])
+def test_band_figures_follow_the_hold_sinc(capsys, tmp_path, length):
+    record = band_record(grid(length, RECORD))
     status, figures, _ = run_record(capsys, tmp_path, "band", record)
     assert status == 0
     gains = []
@@ -241,10 +243,10 @@ def test_band_refuses_another_code(capsys, tmp_path):
 
 
 def test_band_refuses_a_short_record(capsys, tmp_path):
-    record = band_record(grid(300e-9, RECORD))
+    record = band_record(grid(180e-9, RECORD))
     status, figures, err = run_record(capsys, tmp_path, "band", record)
     assert status != 0 and not figures
-    assert "350 ns needed" in err
+    assert "190 ns needed" in err
 
 
 # ------------------------------------------------------------------

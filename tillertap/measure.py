@@ -180,25 +180,47 @@ def latency_fit(delays, codes):
 # Tones
 # ------------------------------------------------------------------
 
-def tone_fit(t, y, f):
-    """Complex amplitude A of the fit y = Re(A exp(j 2 pi f t)) + c."""
+def tones_fit(t, y, frequencies):
+    """Complex amplitudes A_i of the joint fit y = sum Re(A_i exp(j 2 pi f_i t))
+    + c, one per frequency."""
     t = np.asarray(t, dtype=float)
     _same_length(t, y)
-    angle = 2 * np.pi * f * t
-    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(t)])
-    (a, b, _), _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
-    if rank < 3:
-        raise ValueError(f"{t.size} points cannot fit a tone at "
-                         f"{f / 1e6:.4f} MHz")
-    return complex(a, -b)
+    frequencies = list(frequencies)
+    if not frequencies:
+        raise ValueError("no frequencies to fit")
+    columns = []
+    for f in frequencies:
+        angle = 2 * np.pi * f * t
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns + [np.ones_like(t)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < basis.shape[1]:
+        listed = ", ".join(f"{f / 1e6:.4f}" for f in frequencies)
+        raise ValueError(f"{t.size} points cannot fit tones at {listed} MHz")
+    return [complex(a, -b) for a, b in zip(solution[0:-1:2], solution[1:-1:2])]
+
+
+def tone_fit(t, y, f):
+    """Complex amplitude A of the fit y = Re(A exp(j 2 pi f t)) + c."""
+    return tones_fit(t, y, [f])[0]
+
+
+def tone_gains_db(t, x, y, frequencies):
+    """20 log10 |Y_i / X_i| of the tones at each frequency, fitted jointly."""
+    frequencies = list(frequencies)
+    sources = tones_fit(t, x, frequencies)
+    outputs = tones_fit(t, y, frequencies)
+    gains = []
+    for f, source, output in zip(frequencies, sources, outputs):
+        if abs(source) == 0:
+            raise ValueError(f"no input tone at {f / 1e6:.4f} MHz")
+        gains.append(20 * math.log10(abs(output) / abs(source)))
+    return gains
 
 
 def tone_gain_db(t, x, y, f):
     """20 log10 |Y / X| of the tones at f."""
-    source = abs(tone_fit(t, x, f))
-    if source == 0:
-        raise ValueError(f"no input tone at {f / 1e6:.4f} MHz")
-    return 20 * math.log10(abs(tone_fit(t, y, f)) / source)
+    return tone_gains_db(t, x, y, [f])[0]
 
 
 def flatness_db(gains_db):

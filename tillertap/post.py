@@ -18,8 +18,8 @@ from tillertap.measure import FRAME, SLOT
 
 F0      = 101.5625e6                    # hold tone
 SETTLE  = 30e-9                         # skipped after a code change
-HOLD    = 64 * SLOT                     # hold fit window, 8 frames
-BAND    = 128 * SLOT                    # band window, coherent for TONES
+HOLD    = 32 * SLOT                     # hold fit window, 4 frames
+BAND    = 64 * SLOT                     # band window, tones fitted jointly
 
 TONES = {                               # band tones at code 1
     "gain_21_db":   21.875e6,
@@ -68,21 +68,30 @@ def hold(data):
     source = measure.band_limit(data["vin"], dt)
     output = measure.band_limit(data["vout"], dt)
 
-    # fit windows
-    gains = {}
-    for segment in segments:
-        start = segment.start + SETTLE
-        stop = start + HOLD
-        if stop > segment.end + 1e-6 * dt:
-            raise ValueError(f"code {segment.code} holds "
-                             f"{(segment.end - segment.start) * 1e9:.3f} ns, "
-                             f"{(SETTLE + HOLD) * 1e9:.0f} ns needed")
-        window = (t >= start) & (t < stop)
-        gains[segment.code] = measure.tone_gain_db(t[window], source[window],
-                                                   output[window], F0)
+    # The code-1 window closes seven frames before the code-8 window, so both
+    # read the very same samples from the same paths and caps. Images of
+    # path and cap differences are then common to both, and only the hold
+    # time differs between them.
+    first, last = segments
+    slack = 1e-6 * dt
+    start8 = last.start + SETTLE
+    if start8 + HOLD > last.end + slack:
+        raise ValueError(f"code 8 holds {(last.end - last.start) * 1e9:.3f} "
+                         f"ns, {(SETTLE + HOLD) * 1e9:.0f} ns needed")
+    start1 = start8 - 7 * FRAME
+    if start1 < first.start + SETTLE - slack:
+        raise ValueError(f"code-1 window opens at {start1 * 1e9:.3f} ns, "
+                         f"{SETTLE * 1e9:.0f} ns after code 1 starts at "
+                         f"{first.start * 1e9:.3f} ns is needed")
 
-    power = measure.power_mw(t, data["vdd"], data["idd"],
-                             segments[0].start + SETTLE, round(HOLD / FRAME))
+    gains = {}
+    for code, start in ((1, start1), (8, start8)):
+        window = (t >= start) & (t < start + HOLD)
+        gains[code] = measure.tone_gain_db(t[window], source[window],
+                                           output[window], F0)
+
+    power = measure.power_mw(t, data["vdd"], data["idd"], start1,
+                             round(HOLD / FRAME))
     return [("gain_code1_db", gains[1]),
             ("gain_code8_db", gains[8]),
             ("gain_step_db", gains[8] - gains[1]),
@@ -100,13 +109,12 @@ def band(data):
     if np.any(measure.code_in_force(data["code"][window]) != 1):
         raise ValueError("code is not 1 over the band window")
 
-    # tones
-    times = t[window]
-    source = measure.band_limit(data["vin"][window], dt)
-    output = measure.band_limit(data["vout"][window], dt)
-    figures = [(name, measure.tone_gain_db(times, source, output, f))
-               for name, f in TONES.items()]
-    gains = [gain for _, gain in figures]
+    # The window holds no whole number of cycles of any tone, so the three
+    # are fitted together, on the record as written: a brick-wall filter
+    # would ring at the ends of such a window.
+    gains = measure.tone_gains_db(t[window], data["vin"][window],
+                                  data["vout"][window], TONES.values())
+    figures = list(zip(TONES, gains))
     return figures + [("flatness_db", measure.flatness_db(gains))]
 
 
