@@ -153,9 +153,9 @@ XHn7  hn7  pob7 vdd  vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.6
 * ------------------------------------------------------------------
 
 * The load's offset is common to the path's eight caps and is as large as
-* an inverter's, which the offset tones cannot afford. The load must be
-* auto-zeroed: during ww it rests at its own trip point, and a series read
-* capacitor ahead of stage 3 stores that level. Not built yet.
+* an inverter's, which the offset tones cannot afford. While ww is high
+* no inverter reads, so the load rests at its own trip point, and the
+* series read cap of the recombiner stores that level ahead of stage 3.
 
 * self-biased loads, an enabled inverter whose input (loadp, loadn) the
 * top joins to its output, so the stage gain is -1 and the read node
@@ -172,11 +172,5 @@ XLHn  lhn  vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.6
 * read nodes, 250 fF each
 XRCP  outp vss             sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 XRCN  outn vss             sky130_fd_pr__cap_mim_m3_1  w=11 l=11
-
-* wire load estimates of the bank rows, dropped once the bank is drawn
-CWIP  inp  vss  30f
-CWIN  inn  vss  30f
-CWOP  outp vss  30f
-CWON  outn vss  30f
 
 .ends bank
