@@ -86,3 +86,10 @@ ronn  outn 0 2k
 .ic v(xdut.xclk.eq4)={0} v(xdut.xclk.eqb4)={vdd} v(xdut.xclk.eq5)={0} v(xdut.xclk.eqb5)={vdd} v(xdut.xclk.eq6)={vdd} v(xdut.xclk.eqb6)={0} v(xdut.xclk.eq7)={0} v(xdut.xclk.eqb7)={vdd}
 .ic v(xdut.xclk.wq0)={0} v(xdut.xclk.wqb0)={vdd} v(xdut.xclk.wq1)={vdd} v(xdut.xclk.wqb1)={0} v(xdut.xclk.wq2)={vdd} v(xdut.xclk.wqb2)={0} v(xdut.xclk.wq3)={vdd} v(xdut.xclk.wqb3)={0}
 .ic v(xdut.xclk.wq4)={vdd} v(xdut.xclk.wqb4)={0} v(xdut.xclk.wq5)={vdd} v(xdut.xclk.wqb5)={0} v(xdut.xclk.wq6)={0} v(xdut.xclk.wqb6)={vdd} v(xdut.xclk.wq7)={0} v(xdut.xclk.wqb7)={vdd}
+
+* The stage-3 gate sides of paths 0, 6 and 7, whose resets are off in
+* that state, start at vb3 (0.82, 0.76 and 0.70 V at ss_cold, tt and
+* ff_hot) rather than wherever the operating point leaves a floating
+* node. Their first reset sets them exactly.
+.param gate_cm = {1.32 - 0.31 * vdd}
+.ic v(xdut.xrec.gp0)={gate_cm} v(xdut.xrec.gn0)={gate_cm} v(xdut.xrec.gp6)={gate_cm} v(xdut.xrec.gn6)={gate_cm} v(xdut.xrec.gp7)={gate_cm} v(xdut.xrec.gn7)={gate_cm}

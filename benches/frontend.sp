@@ -292,6 +292,11 @@ let vov_switch_mv = (@m.xs0.xsp.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xs0.xsp.m
 echo "id_stage1_ua = $&id_stage1_ua"
 echo "vov_stage1_mv = $&vov_stage1_mv"
 echo "vov_switch_mv = $&vov_switch_mv"
+ac lin 1 101.5625meg 101.5625meg
+let gain_buffer_db = db((v(bp) - v(bn)) / (v(inp) - v(inn)))
+let gain_stage1_db = db((v(s1n0) - v(s1p0)) / (v(xs0.hp) - v(xs0.hn)))
+echo "gain_buffer_db = $&gain_buffer_db"
+echo "gain_stage1_db = $&gain_stage1_db"
 ac dec 50 10meg 100g
 let track = mag(v(xs0.hp) / v(bp))
 let corner_level = track[0] / sqrt(2)
@@ -307,7 +312,13 @@ save v(vm) v(bp) v(bn) v(xb0.cp0) v(xb0.cn0)
 + v(s1p0) v(s1n0) v(s1p1) v(s1n1) v(s1p2) v(s1n2) v(s1p3) v(s1n3)
 + v(s1p4) v(s1n4) v(s1p5) v(s1n5) v(s1p6) v(s1n6) v(s1p7) v(s1n7)
 + @m.xb0.xwp0.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xb0.xwp0.msky130_fd_pr__nfet_01v8_lvt[vth]
++ @m.xs0.xap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs0.xan.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 50p 100n
+
+* stage-1 current per side while path 0 holds, frame 2
+let id_held = (@m.xs0.xap.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs0.xan.msky130_fd_pr__nfet_01v8_lvt[id]) * 0.5e6
+meas tran id_stage1_held_ua avg id_held from = 43n to = 60n
+echo "id_stage1_held_ua = $&id_stage1_held_ua"
 
 * buffer swing after the first frame
 meas tran bp_min min v(bp) from = 20n to = 100n

@@ -1,32 +1,66 @@
-tiller-tap load offset bench: stage-2 load and stage offset of one bank
+tiller-tap load offset bench: stage-2 load residual after the auto-zero
 * ------------------------------------------------------------------
-* load_offset.sp: offset of the stage-2 loads with mismatch
+* load_offset.sp: load offset left at the stage-3 gates
 * ------------------------------------------------------------------
 
-* One bank, both sides written from the same 0.9 V, with mismatch. With every
-* inverter off the read nodes rest at the loads' own trip points, so their
-* difference is the load offset. With cap 0's inverter on it is the offset of
-* the whole stage.
-vsup  vsup 0 {vdd}
-vin   in 0 0.9
-vpo   po0 0 0
-vpob  pob0 0 {vdd}
-xbank in in
-+ vsup 0 0 0 0 0 0 0
+* One bank and the recombiner's path 0, with mismatch. Cap 0 is written
+* from V_M on both sides while ww holds every inverter off, and the
+* coupling caps store the loads' trip points. After the reset opens, the
+* gate difference is what the loads still add to the path offset, with
+* the reset switches' charge. Cap 0 is read after that, so the second
+* figure is the offset of the whole stage 2 at the stage-3 gates.
+
+* ------------------------------------------------------------------
+* supply, bias and V_M
+* ------------------------------------------------------------------
+vsup  vsup  0      {vdd}
+iib   vsup  ibias  20u
+xbias ibias vbn vbp vsup 0 bias
+xvref vm vm vsup 0 vref
+
+* ------------------------------------------------------------------
+* windows, 100 ps edges
+* ------------------------------------------------------------------
+
+* reset 0 to 15 ns, then idle, cap 0 read from 20 ns
+vww   ww    0      pwl(0 {vdd} 15n {vdd} 15.1n 0)
+vpo   po0   0      pwl(0 0 20n 0 20.1n {vdd})
+vpob  pob0  0      pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vpi   pi0   0      pwl(0 {vdd} 12n {vdd} 12.1n 0)
+
+* ------------------------------------------------------------------
+* bank and stage 3
+* ------------------------------------------------------------------
+xbank vm vm
++ pi0 0 0 0 0 0 0 0
 + po0 0 0 0 0 0 0 0
 + pob0 vsup vsup vsup vsup vsup vsup vsup
 + rdp rdn rdp rdn vsup 0 bank
 
+xrec
++ rdp vm vm vm vm vm vm vm
++ rdn vm vm vm vm vm vm vm
++ 0 0 0 0 0 0 0 0
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ ww vsup vsup vsup vsup vsup vsup vsup
++ sump sumn vbp vsup 0 recombiner
+
+* idle caps start at V_M
+.ic v(xbank.cp1)=0.85 v(xbank.cp2)=0.85 v(xbank.cp3)=0.85 v(xbank.cp4)=0.85 v(xbank.cp5)=0.85 v(xbank.cp6)=0.85 v(xbank.cp7)=0.85
+.ic v(xbank.cn1)=0.85 v(xbank.cn2)=0.85 v(xbank.cn3)=0.85 v(xbank.cn4)=0.85 v(xbank.cn5)=0.85 v(xbank.cn6)=0.85 v(xbank.cn7)=0.85
+
+.option klu
 .control
 set num_threads=1
-op
+save v(rdp) v(rdn) v(xrec.gp0) v(xrec.gn0)
+tran 20p 30n
 let load = (v(rdp) - v(rdn)) * 1e3
-echo "load_offset_mv = $&load"
-let supply = v(vsup)
-alter vpo dc = $&supply
-alter vpob dc = 0
-op
-let stage = (v(rdp) - v(rdn)) * 1e3
-echo "stage2_offset_mv = $&stage"
+let gate = (v(xrec.gp0) - v(xrec.gn0)) * 1e3
+meas tran trip find load at = 14.5n
+meas tran idle find gate at = 19.5n
+meas tran read find gate at = 29.5n
+echo "load_trip_mv = $&trip"
+echo "load_offset_mv = $&idle"
+echo "stage2_offset_mv = $&read"
 .endc
 .end

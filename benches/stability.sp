@@ -32,12 +32,15 @@ xbank   bkin     bkin
 + 0 vdd vdd vdd vdd vdd vdd vdd
 + drv_load rdn in_load rdn vdd 0 bank
 
-* recombiner with path 0 enabled, the other inputs at vm
-xrec    drv_load drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref
-+ rdn drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref drv_vref
+* recombiner with path 0 enabled, the other inputs on the 0.9 V source
+* Every coupling cap is in reset, which puts its full 0.6 pF on the
+* read node, the load's heaviest case.
+xrec    drv_load bkin bkin bkin bkin bkin bkin bkin
++ rdn bkin bkin bkin bkin bkin bkin bkin
 + vdd 0 0 0 0 0 0 0
 + 0 vdd vdd vdd vdd vdd vdd vdd
-+ sump sumn vbn vdd 0 recombiner
++ vdd vdd vdd vdd vdd vdd vdd vdd
++ sump sumn vbp vdd 0 recombiner
 
 * ------------------------------------------------------------------
 * Driver and loads

@@ -1,21 +1,51 @@
 * ------------------------------------------------------------------
-* sampler.spice: stage-1 track and hold with CS buffer
+* sampler.spice: stage-1 track and hold with split-inverter buffer
 * ------------------------------------------------------------------
 .subckt sampler inp inn ck outp outn vdd vss
+
+* ------------------------------------------------------------------
+* track and hold
+* ------------------------------------------------------------------
 
 * sampling switches, lvt at L=0.5 for the lowest VT
 XSP   inp   ck    hp    vss   sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=34.35 ps=46.4
 XSN   inn   ck    hn    vss   sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=34.35 ps=46.4
 
+* half-size dummies on the hold nodes, turned on by ckb just after ck
+* falls, take back the channel charge and the clock step that the
+* switches leave there. Without them the held level falls about 80 mV
+* below the tracked one at ss_cold, and stage 1, in weak inversion there,
+* loses most of its current.
+XIK   ckb   ck    vss   vss   sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XIKP  ckb   ck    vdd   vdd   sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XDP   hp    ckb   hp    vss   sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=2.9  as=2.9 pd=23.3  ps=23.3
+XDN   hn    ckb   hn    vss   sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=3 ad=2.9  as=2.9 pd=23.3  ps=23.3
+
 * hold capacitors, 250 fF
 XCP   hp    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 
-* CS buffers on NMOS diode loads, unity-gain pair
-* Output polarity is inverted: hp drives outn.
-XAP   outn  hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=1  nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
-XLP   vdd   vdd   outn  vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=1  nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
-XAN   outp  hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=1  nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
-XLN   vdd   vdd   outp  vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=1  nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
+* ------------------------------------------------------------------
+* stage-1 split inverters
+* ------------------------------------------------------------------
+
+* Each side is a stage-2 inverter at four times its width, split at the
+* output: the NMOS and its footer drive, the PMOS and its header are a
+* diode load. With the input at V_M the pair sits where the vref replica
+* does, so the output rests at V_M and the current is four times the
+* replica's trip current, set by vref rather than by ibias. Gain is
+* -gm_n/gm_p, near -1 in weak and strong inversion alike. Output polarity
+* is inverted: hp drives outn.
+* Four times, because at ss_cold the stage is in weak inversion and sinks
+* no more than its own current into the write cap: at twice the width a
+* 0.2 V step left 0.25 % at the close of the 12.5 ns window.
+XAP   outn  hp    fp    vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XFP   fp    vdd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5  nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
+XLP   outn  outn  lp    vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
+XHP   lp    vss   vdd   vdd   sky130_fd_pr__pfet_01v8     w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=73.28 ps=91.6
+XAN   outp  hn    fn    vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XFN   fn    vdd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5  nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
+XLN   outp  outp  ln    vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
+XHN   ln    vss   vdd   vdd   sky130_fd_pr__pfet_01v8     w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=73.28 ps=91.6
 
 .ends sampler

@@ -338,7 +338,8 @@ XREC
 + rdn0 rdn1 rdn2 rdn3 rdn4 rdn5 rdn6 rdn7
 + e3_0 e3_1 e3_2 e3_3 e3_4 e3_5 e3_6 e3_7
 + e3b_0 e3b_1 e3b_2 e3b_3 e3b_4 e3b_5 e3b_6 e3b_7
-+ sump sumn vbn vdd vss recombiner
++ ww0 ww1 ww2 ww3 ww4 ww5 ww6 ww7
++ sump sumn vbp vdd vss recombiner
 * common-mode loop, broken at drv_cm only in the stability bench
 XDRV  sump sumn outp outn vdd vss vbn drv_cm drv_cm driver
 

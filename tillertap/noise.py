@@ -29,6 +29,8 @@ OUTPUT    = ("1k", "200meg")    # band of the continuous output
 PER_DEC   = 20                  # noise points per decade
 SOURCE_CM = 0.9                 # input common mode
 CAP_CHECK = 1e-12               # load of the poly resistor check
+COUPLING  = 0.59e-12            # stage-3 coupling cap, reset during ww
+HOLD_OHM  = "1g"                # stands for the reset on a coupled gate
 BOLTZMANN = 1.380649e-23
 TIMEOUT   = 600                 # seconds per ngspice run
 
@@ -40,6 +42,7 @@ PATHS = range(8)
 INNER = {
     "sampler": ("hp", "hn"),
     "bank":    tuple(f"c{side}{cap}" for side in "pn" for cap in PATHS),
+    "recombiner": ("gp0", "gn0", "vb3"),
 }
 
 
@@ -81,6 +84,11 @@ def total(terms):
 def kt_c(temp_c, capacitance):
     """rms of kT/C on one capacitor, V."""
     return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
+
+
+def reset_term(temp_c, capacitance, gains):
+    """Differential kT/C left on a pair of coupling caps by their reset."""
+    return Term("coupling", math.sqrt(2) * kt_c(temp_c, capacitance), gains)
 
 
 def db(gain):
@@ -218,15 +226,21 @@ def bank(deck, written=None, read=None, inputs=("s1p", "s1n"),
 
 
 def stage3_and_driver(deck):
-    # read nodes rdp0 to rdp7, path 0 enabled
-    connections = {"outp": "sump", "outn": "sumn", "vbn": "vbn",
+    # read nodes rdp0 to rdp7, path 0 enabled and read, 1 to 7 in reset
+    # The gate side of path 0 returns to vb3 through a noiseless 1 Gohm,
+    # which stands for the reset and sets its operating point; the reset's
+    # kT/C is a term of its own.
+    connections = {"outp": "sump", "outn": "sumn", "vbp": "vbp",
                    "vdd": "supply", "vss": "0"}
     for path in PATHS:
         connections[f"inp{path}"] = f"rdp{path}"
         connections[f"inn{path}"] = f"rdn{path}"
         connections[f"e3_{path}"] = "supply" if path == 0 else "0"
         connections[f"e3b_{path}"] = "0" if path == 0 else "supply"
+        connections[f"ww{path}"] = "0" if path == 0 else "supply"
     deck.cell("xrec", "recombiner", **connections)
+    deck.add(f"rholdp xrec.gp0 xrec.vb3 {HOLD_OHM} noisy=0",
+             f"rholdn xrec.gn0 xrec.vb3 {HOLD_OHM} noisy=0")
 
     deck.section("driver and its loads")
     deck.cell("xdrv", "driver", sump="sump", sumn="sumn", outp="outp",
@@ -352,6 +366,8 @@ def stage3_deck(deck, levels):
                "print level_out_p level_out_n"]
     control += noise_lines(("outp", "outn"), "vrp0", OUTPUT)
     control += gain_lines("gain_f0", ("outp", "outn"), ("rdp0", "rdn0"), F0)
+    control += gain_lines("gain_coupling", ("xrec.gp0", "xrec.gn0"),
+                          ("rdp0", "rdn0"), F0)
     return deck.text(control)
 
 
@@ -469,10 +485,15 @@ def measure(run, vdd):
         run.deck("noise: stage 3 and driver"), levels))
     levels |= levels_of(found, ("out_p", "out_n"))
     gain_stage3 = spice.number(found, "gain_f0")
+    gain_coupling = spice.number(found, "gain_coupling")
     node, leading = term_noise("stage3", found, resistors=True)
     terms.append(Term("stage3", node, (gain_buffer, gain_stage1, gain_stage2,
                                         gain_stage3, zoh_gain())))
     notes.append(("stage3", leading))
+
+    # reset of the stage-3 coupling caps
+    terms.append(reset_term(run.temp, COUPLING, (gain_buffer, gain_stage1,
+                                                 gain_stage2, gain_coupling)))
 
     # levels
     for name, value in levels.items():
@@ -489,6 +510,7 @@ def measure(run, vdd):
                 ("gain_stage1_f0_db", db(gain_stage1_f0)),
                 ("gain_stage2_db",    db(gain_stage2)),
                 ("gain_stage2_f0_db", db(gain_stage2_f0)),
+                ("gain_coupling_db",  db(gain_coupling)),
                 ("gain_stage3_db",    db(gain_stage3)),
                 ("gain_zoh_db",       db(zoh_gain())),
                 ("level_vm_v",        levels["vm"])]
@@ -529,7 +551,8 @@ def main():
         print(f"noise: {problem}", file=sys.stderr)
         return 1
 
-    print(f"Estimate from .noise and the kT/C of three transfers at {temp:g} C, "
+    print(f"Estimate from .noise, the kT/C of three transfers and the "
+          f"coupling reset at {temp:g} C, "
           f"each term referred to the input through the gains ahead of it")
     for name, leading in notes:
         parts = ", ".join(f"{label} {value * 1e6:.0f} uV" for label, value in leading)
