@@ -103,10 +103,10 @@ xbank inp inn
 * series cap, reset switch to the stage-3 bias during ww, pair device
 vb3   sb3   0      0.75
 rb3   sb3   vb3    1k
-XCLP  outp  gp                   sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCLN  outn  gn                   sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XZP   gp    ww    vb3   0        sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XZN   gn    ww    vb3   0        sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XCLP  gp    outp                 sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCLN  gn    outn                 sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XZP   gp    ww    vb3   0        sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XZN   gn    ww    vb3   0        sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP   vsup  gp    tp    0        sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9  as=5.8  pd=23   ps=46
 XAN   vsup  gn    tn    0        sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9  as=5.8  pd=23   ps=46
 XRP   tp    0                    sky130_fd_pr__res_generic_po w=2 l=10.4

@@ -38,11 +38,13 @@ XBC   vb3  vss             sky130_fd_pr__cap_mim_m3_1  w=31 l=31
 * paths
 * ------------------------------------------------------------------
 
-* Each read node reaches its pair through a series cap. While ww_x holds
-* the path's caps off the read node, the gate side is reset to vb3 and the
-* cap stores the shared load's trip point, so its offset is taken out of
-* every read. The reset switch is driven by ww_x itself, which falls two
-* gate delays before wr_x rises.
+* Each read node reaches its pair through a series cap with its top plate
+* on the gate, so the bottom plate's substrate capacitance loads the read
+* node rather than the gate. Each gate carries a 15 fF wire estimate.
+* While ww_x holds the path's caps off the read node, the gate side is
+* reset to vb3 and the cap stores the shared load's trip point, so its
+* offset is taken out of every read. The reset switch is driven by ww_x
+* itself, which falls two gate delays before wr_x rises.
 * 0.6 pF against the gate and switch: -0.7 dB at tt. A larger cap would
 * not settle its reset in 12.5 ns at ss_cold, where the load's own output
 * resistance is near 2.4 kohm.
@@ -55,8 +57,10 @@ XBC   vb3  vss             sky130_fd_pr__cap_mim_m3_1  w=31 l=31
 * Output polarity is inverted.
 
 * path 0
-XCP0  inp0 gp0            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN0  inn0 gn0            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP0  gp0 inp0            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN0  gn0 inn0            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP0 gp0 vss 15f
+CWGN0 gn0 vss 15f
 XZP0  gp0  ww0  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN0  gn0  ww0  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP0  dp0  gp0  sp0  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -70,8 +74,10 @@ XDP0  vdd  e3b_0 dp0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN0  vdd  e3b_0 dn0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 1
-XCP1  inp1 gp1            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN1  inn1 gn1            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP1  gp1 inp1            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN1  gn1 inn1            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP1 gp1 vss 15f
+CWGN1 gn1 vss 15f
 XZP1  gp1  ww1  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN1  gn1  ww1  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP1  dp1  gp1  sp1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -85,8 +91,10 @@ XDP1  vdd  e3b_1 dp1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN1  vdd  e3b_1 dn1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 2
-XCP2  inp2 gp2            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN2  inn2 gn2            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP2  gp2 inp2            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN2  gn2 inn2            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP2 gp2 vss 15f
+CWGN2 gn2 vss 15f
 XZP2  gp2  ww2  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN2  gn2  ww2  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP2  dp2  gp2  sp2  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -100,8 +108,10 @@ XDP2  vdd  e3b_2 dp2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN2  vdd  e3b_2 dn2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 3
-XCP3  inp3 gp3            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN3  inn3 gn3            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP3  gp3 inp3            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN3  gn3 inn3            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP3 gp3 vss 15f
+CWGN3 gn3 vss 15f
 XZP3  gp3  ww3  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN3  gn3  ww3  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP3  dp3  gp3  sp3  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -115,8 +125,10 @@ XDP3  vdd  e3b_3 dp3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN3  vdd  e3b_3 dn3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 4
-XCP4  inp4 gp4            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN4  inn4 gn4            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP4  gp4 inp4            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN4  gn4 inn4            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP4 gp4 vss 15f
+CWGN4 gn4 vss 15f
 XZP4  gp4  ww4  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN4  gn4  ww4  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP4  dp4  gp4  sp4  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -130,8 +142,10 @@ XDP4  vdd  e3b_4 dp4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN4  vdd  e3b_4 dn4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 5
-XCP5  inp5 gp5            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN5  inn5 gn5            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP5  gp5 inp5            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN5  gn5 inn5            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP5 gp5 vss 15f
+CWGN5 gn5 vss 15f
 XZP5  gp5  ww5  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN5  gn5  ww5  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP5  dp5  gp5  sp5  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -145,8 +159,10 @@ XDP5  vdd  e3b_5 dp5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN5  vdd  e3b_5 dn5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 6
-XCP6  inp6 gp6            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN6  inn6 gn6            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP6  gp6 inp6            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN6  gn6 inn6            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP6 gp6 vss 15f
+CWGN6 gn6 vss 15f
 XZP6  gp6  ww6  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN6  gn6  ww6  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP6  dp6  gp6  sp6  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
@@ -160,8 +176,10 @@ XDP6  vdd  e3b_6 dp6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN6  vdd  e3b_6 dn6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 
 * path 7
-XCP7  inp7 gp7            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
-XCN7  inn7 gn7            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCP7  gp7 inp7            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+XCN7  gn7 inn7            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
+CWGP7 gp7 vss 15f
+CWGN7 gn7 vss 15f
 XZP7  gp7  ww7  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XZN7  gn7  ww7  vb3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XAP7  dp7  gp7  sp7  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=2 ad=2.9  as=5.8  pd=23    ps=46
