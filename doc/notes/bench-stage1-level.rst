@@ -49,3 +49,13 @@ already meets the band there, so the loop may saturate at vdd. The write
 switch would then pass a level near V_M, as the sampling switch does. A
 stage-1 current defined from ibias would also lift the 28 uA at ss_cold.
 Neither change has been simulated.
+
+4. Outcome
+----------
+
+The replica loop was not built. Stage 1 became a split inverter, four times
+the stage-2 inverter, whose PMOS and header form its load, so its output
+rests at V_M by construction. The front-end testbench then gave a stage-1
+level of +0.070, +0.027 and +0.031 V and a write residue of 0.061, 0.009
+and 0.014 % at ss_cold, tt and ff_hot (note "Stage levels defined per
+stage").

@@ -7,8 +7,7 @@ Stage 3 starved at ss_cold
 The first tap run at ss_cold (ss, 1.62 V, -40 C) gave a burst error of
 -13.6 dB and a gain of -22.3 dB, against -29.7 dB and +2.7 dB at tt, and a
 delay error of 63 ps. In the whole sign-off run of the present circuit it gave
--13.4 dB, a gain of -27.9 dB and a delay error of 140 ps. This is still open
-and on the pending list.
+-13.4 dB, a gain of -27.9 dB and a delay error of 140 ps.
 
 2. Cause
 --------
@@ -25,7 +24,9 @@ about 0.6 V the tail sink has no headroom left: the summing nodes sit at
 3. Fix
 ------
 
-Not made yet. Stage 1 needs a defined current and an output common mode
-that tracks V_M (for example a replica-set gate bias in the input buffer),
-and stage 3 needs an input stage that works at a common mode of 0.5 V at
-ss_cold, such as a PMOS pair or a level shift ahead of an NMOS pair.
+Stage 3 no longer takes the read level at its gates. Each read node is
+coupled to its pair through a series cap whose gate side is reset to a
+stage-3 bias from a replica, and stage 1 is a split inverter whose output
+rests at V_M. The note "Stage levels defined per stage" gives the circuit
+and its figures. The tap bench then gave a burst error of -32.4 dB and a
+delay error of 9.4 ps at ss_cold on the schematic.
