@@ -32,7 +32,19 @@ replica's.
 3. Status
 ---------
 
-The 20 uA replica is kept. With clocks running from power-up, vb3 is back
-within its 1 us start-up, as the recovery run of the 20 uA replica shows
-(see the design review's outcome table). A vb3 that recovers within a frame
-without moving the two rows is not built yet.
+The 20 uA replica is kept. The same recovery run, on a copy of the back-end
+testbench at ss_cold with every gate side started at 0 V, gave the vb3
+levels below. It was not run past 160 ns. At the 20 uA replica's rate of
+about 30 mV a frame, vb3 would reach 0.8 V near 0.5 us, inside the 1 us
+start-up, but this is an extrapolation.
+
+============ ======= ======= ======= =======
+Replica      40 ns   80 ns   120 ns  160 ns
+============ ======= ======= ======= =======
+20 uA        0.092   0.155   0.215   0.272
+50 uA        0.200   0.351   0.491   0.614
+100 uA       0.372   0.638   0.748   0.780
+============ ======= ======= ======= =======
+
+The 50 uA replica's slot error and start-up were not measured. A vb3 that
+recovers within a frame without moving the two rows is not built yet.
