@@ -152,11 +152,12 @@ xstat
 * coupling caps return to vb3 through 1 Gohm, which stands for the reset
 * and sets their operating point; at f0 it is an open circuit.
 vdrv  vsup  vdrv   0
+vbk   vsup  vbk    0
 xg    vm vm
 + 0 0 0 0 0 0 0 0
 + vsup 0 0 0 0 0 0 0
 + 0 vsup vsup vsup vsup vsup vsup vsup
-+ grdp grdn grdp grdn vsup 0 bank
++ grdp grdn grdp grdn vbk 0 bank
 vgcp  xg.cp0 vm    dc 0 ac 0.5
 vgcn  xg.cn0 vm    dc 0 ac 0.5 180
 vgc1p xg.cp1 vm    0
@@ -214,7 +215,10 @@ set num_threads=1
 op
 let vm_v = v(vm)
 let vb3_v = v(xgrec.vb3)
-let id_stage2_ua = @m.xg.xnp0.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+* The bank's supply carries cap 0's inverter and the load on each side,
+* all at the trip point, so one inverter takes a quarter of it. Device
+* currents of the bank cannot be probed once it is extracted.
+let id_stage2_ua = i(vbk) * 0.25e6
 let stage3_half_ua = @m.xgrec.xap0.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let stage3_tail_ua = stage3_half_ua + @m.xgrec.xan0.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let stage3_tail_v = v(xgrec.t0)

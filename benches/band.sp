@@ -31,7 +31,7 @@ vc3   code3 0 0
 .control
 set num_threads=1
 save v(sp) v(sn) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(vsup)
-tran 100p 195n
+tran 100p 135n
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 let code = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vsup)

@@ -311,7 +311,7 @@ alter @vph0[pulse] = [ 0 $supply 0 50p 50p 2.35n 20n ]
 save v(vm) v(bp) v(bn) v(xb0.cp0) v(xb0.cn0)
 + v(s1p0) v(s1n0) v(s1p1) v(s1n1) v(s1p2) v(s1n2) v(s1p3) v(s1n3)
 + v(s1p4) v(s1n4) v(s1p5) v(s1n5) v(s1p6) v(s1n6) v(s1p7) v(s1n7)
-+ @m.xb0.xwp0.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xb0.xwp0.msky130_fd_pr__nfet_01v8_lvt[vth]
++ v(pi0_0)
 + @m.xs0.xap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs0.xan.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 50p 100n
 
@@ -381,10 +381,12 @@ while frame < 5
 end
 echo "write_residue_pct = $&residue"
 
-* write switch overdrive, middle of the frame 2 window
-let write_vov = @m.xb0.xwp0.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xb0.xwp0.msky130_fd_pr__nfet_01v8_lvt[vth]
-meas tran vov_write find write_vov at = 51.25n
-let vov_write_mv = vov_write * 1e3
-echo "vov_write_mv = $&vov_write_mv"
+* Write switch gate drive, middle of the frame 2 window. It is taken from
+* node voltages, because the bank's devices are renumbered once it is
+* extracted from its layout.
+let write_vgs = v(pi0_0) - v(xb0.cp0)
+meas tran vgs_write find write_vgs at = 51.25n
+let vgs_write_mv = vgs_write * 1e3
+echo "vgs_write_mv = $&vgs_write_mv"
 .endc
 .end

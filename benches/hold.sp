@@ -12,13 +12,13 @@ tiller-tap hold bench: f0 tone at code 1 then code 8, supply power
 bsp   sp 0 v = 0.9 + 0.05 * sin(6.283185307 * f0 * time)
 bsn   sn 0 v = 0.9 - 0.05 * sin(6.283185307 * f0 * time)
 
-* Code 1 to 150 ns, then 8. The code-8 fit window opens at 180 ns, where
+* Code 1 to 145 ns, then 8. The code-8 fit window opens at 175 ns, where
 * the output reads samples taken after the sequencer's reset.
 vrst  rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
-vc0   code0 0 pwl(0 {vdd} 150n {vdd} 150.05n 0)
+vc0   code0 0 pwl(0 {vdd} 145n {vdd} 145.05n 0)
 vc1   code1 0 0
 vc2   code2 0 0
-vc3   code3 0 pwl(0 0 150n 0 150.05n {vdd})
+vc3   code3 0 pwl(0 0 145n 0 145.05n {vdd})
 
 .include $ROOT/benches/fixture.inc
 
@@ -31,7 +31,7 @@ vc3   code3 0 pwl(0 0 150n 0 150.05n {vdd})
 .control
 set num_threads=1
 save v(sp) v(sn) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(vsup) i(vsup)
-tran 100p 265n
+tran 100p 220n
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 let code = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vsup)

@@ -202,6 +202,17 @@ def test_tone_gains_db_are_per_tone_in_either_order(order):
         pytest.approx(gains, abs=1e-6)
 
 
+def test_tone_gains_db_drops_the_fitted_images():
+    t = grid(100e-9)
+    f, image = 121.875e6, 400e6 - 121.875e6
+    x = 0.05 * np.cos(2 * np.pi * f * t)
+    y = 0.04 * np.cos(2 * np.pi * f * t) + 0.02 * np.cos(2 * np.pi * image * t)
+    assert measure.tone_gains_db(t, x, y, [f], [image]) == \
+        pytest.approx([20 * math.log10(0.8)], abs=1e-6)
+    assert measure.tone_gains_db(t, x, y, [f]) != \
+        pytest.approx([20 * math.log10(0.8)], abs=1e-3)
+
+
 def test_tone_gain_db_is_output_over_input():
     t = grid(160e-9)
     x = 0.1 * np.cos(2 * np.pi * F0 * t)

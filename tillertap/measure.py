@@ -205,11 +205,13 @@ def tone_fit(t, y, f):
     return tones_fit(t, y, [f])[0]
 
 
-def tone_gains_db(t, x, y, frequencies):
-    """20 log10 |Y_i / X_i| of the tones at each frequency, fitted jointly."""
+def tone_gains_db(t, x, y, frequencies, images=()):
+    """20 log10 |Y_i / X_i| of the tones at each frequency, fitted jointly;
+    the output fit also takes the image frequencies, whose amplitudes are
+    dropped."""
     frequencies = list(frequencies)
     sources = tones_fit(t, x, frequencies)
-    outputs = tones_fit(t, y, frequencies)
+    outputs = tones_fit(t, y, frequencies + list(images))[:len(frequencies)]
     gains = []
     for f, source, output in zip(frequencies, sources, outputs):
         if abs(source) == 0:

@@ -18,8 +18,8 @@ from tillertap.measure import FRAME, SLOT
 
 F0      = 101.5625e6                    # hold tone
 SETTLE  = 30e-9                         # skipped after a code change
-HOLD    = 32 * SLOT                     # hold fit window, 4 frames
-BAND    = 64 * SLOT                     # band window, tones fitted jointly
+HOLD    = 16 * SLOT                     # hold fit window, 2 frames
+BAND    = 40 * SLOT                     # band window, tones fitted jointly
 
 TONES = {                               # band tones at code 1
     "gain_21_db":   21.875e6,
@@ -110,10 +110,12 @@ def band(data):
         raise ValueError("code is not 1 over the band window")
 
     # The window holds no whole number of cycles of any tone, so the three
-    # are fitted together, on the record as written: a brick-wall filter
-    # would ring at the ends of such a window.
+    # are fitted together, on the record as written, and the output fit
+    # takes the hold images at fs - f and fs + f as well. A brick-wall
+    # filter would ring at the ends of such a window.
+    images = [measure.FS + sign * f for f in TONES.values() for sign in (-1, 1)]
     gains = measure.tone_gains_db(t[window], data["vin"][window],
-                                  data["vout"][window], TONES.values())
+                                  data["vout"][window], TONES.values(), images)
     figures = list(zip(TONES, gains))
     return figures + [("flatness_db", measure.flatness_db(gains))]
 
