@@ -3,9 +3,15 @@ tiller-tap design review
 
 The plan was reviewed before any transistor was drawn, by reading and hand
 calculation, and a second reading of the plan and the specification added one
-more case. Each finding is kept below with its failing case, its severity, the
-fix taken, and the bench or run that shows it. No limit of the specification
-was eased for any of them.
+more case (R0 to R11). The first whole circuit was then read as netlists and
+as the figures of one whole sign-off run (R12 to R15). The change that
+followed, stage levels defined per stage and the AC-coupled stage 3, was
+reviewed from the specification, the plan and the changed netlists alone,
+by hand calculation and by small simulations of the changed blocks at
+ss_cold, ff_hot and their operating points at the crossed corners (R16 to
+R21). Each finding is kept below with its failing case, its severity, the
+fix taken, and the bench or run that shows it. No limit of the
+specification was eased for any of them.
 
 1. Findings
 -----------
@@ -111,16 +117,102 @@ pending is on ``signoff/pending`` with its reason.
        offset is as large as a dynamic inverter's (about 2 mV) and common to
        the path's eight caps. Path offset then reaches about 2.2 mV, and the
        offset tones miss -30 dBc once mismatch is run.
-     - Not built yet. The bank description now requires load auto-zero:
-       during WW_x the load rests at its own trip point, which a series read
-       capacitor stores ahead of stage 3.
-     - ``spurs`` offset tones with the auto-zero acting, pending.
+     - Load auto-zero: while WW_x holds the path's caps off the read node,
+       the load rests at its own trip point and a series read cap ahead of
+       stage 3, reset to vb3, stores that level (recombiner).
+     - ``load_offset`` at ten seeds; ``mismatch`` path offset;
+       ``offset_tones`` pending (no spurs bench yet).
+   * - R12
+     - serious
+     - Every stage takes its level from V_M, which moves from 0.63 to
+       1.05 V. At ss_cold stage 1 rests 0.30 V above V_M, the write switch
+       loses its overdrive and stage 3 loses its tail headroom, so the tap
+       is dead (gain -27.9 dB, burst error -13.4 dB).
+     - Stage 1 is a split inverter, four times the stage-2 inverter, whose
+       output rests at V_M by construction. Each read node is AC-coupled to
+       its stage-3 pair, whose gate is reset to vb3 from a pair-half
+       replica.
+     - ``tap``, ``frontend`` and ``backend`` at three corners; the same
+       block benches at eight crossed corners, run outside CI.
+   * - R13
+     - moderate
+     - The stage-1 current is set by V_M at the CS gate, 28 to 552 uA per
+       side, too little at ss_cold to settle the write.
+     - The current is four times the vref replica's trip current, defined
+       by the replica rather than by ibias, because a current from ibias
+       cannot also rest at V_M without a loop.
+     - ``frontend`` operating points and write residue; ``hold`` power.
+   * - R14
+     - moderate
+     - The sampling switch settles three times faster than the track needs,
+       while its channel charge enters each path's offset and gain.
+     - Sized from the mismatch bench: at W = 30, 15 and 10 um the path
+       offset sigma moved by under 0.1 mV and the gain sigma by under
+       0.15 %, so the switch stays at 30 um for track residue. Half-size
+       dummies on the hold nodes return its charge.
+     - ``mismatch`` at tt with sampler copies; ``frontend`` track time
+       constant.
+   * - R15
+     - minor
+     - The README's plot needs matplotlib, which ``make deps`` does not
+       install.
+     - Not made yet; it comes with the datasheet and its plots.
+     - None yet.
+   * - R16
+     - serious
+     - After the auto-zero about 7 mV sigma of path offset is left at the
+       input against 1.0 mV. The reset stores the load's level but not the
+       stage-3 pair's own offset (lvt 20/0.5 pair and 1/8 poly source
+       resistors, 3.3 to 3.7 mV at the gate, seen through a gain of 0.46 to
+       0.70), and the stage-1 PMOS diode (32/0.15) carries about 2.3 mV of
+       VT sigma.
+     - Not made yet: stage 3 inside the auto-zero (each half closed gate to
+       drain on a defined current while WW_x is high) and the stage-1
+       offset carried by large devices.
+     - ``mismatch`` path offset, pending with its figures.
+   * - R17
+     - moderate
+     - The stage-3 current of each half follows its own VT and source
+       resistor, about 1.4 % of gain sigma against 0.7 % for the whole
+       path.
+     - As R16.
+     - ``mismatch`` path gain, pending with its figures.
+   * - R18
+     - moderate
+     - Stage 1 has a gain of 0.94 to 0.67 rather than 1 over the corners,
+       and the gain ahead of stage 3 falls 4.4 dB from ss_cold to ff_hot.
+       The noise margin shrinks to about 14 % by hand estimate at ff_hot.
+     - No circuit change. Noise terms are referred through the measured
+       gains, and the gain table is kept on the pending list.
+     - ``noise`` at every corner; ``frontend`` and ``backend`` gains.
+   * - R19
+     - moderate
+     - The stage-3 gates have no DC path while WW_x is low. With every gate
+       at 0 V after power-up, the first resets pull vb3 down and the 20 uA
+       replica recharges it by about 30 mV a frame.
+     - A 100 uA replica recovered within 120 ns but moved two rows out of
+       their limits, so the 20 uA replica is kept and the item is pending.
+     - A copy of ``backend`` with every gate at 0 V, run at ss_cold.
+   * - R20
+     - minor
+     - Stage 1 draws about 10 mW at tt against a 6 mW allocation.
+     - None needed for the limit: the tap draws well under 50 mW at tt.
+     - ``hold`` power at tt.
+   * - R21
+     - minor
+     - The coupling cap's bottom plate sits on the stage-3 gate, and the
+       gates have no wire estimate.
+     - Top plate on the gate, bottom plate on the read node, and 15 fF on
+       each gate.
+     - ``backend`` slot error and ``tap`` at three corners.
 
 2. Outcome of the covering runs
 ------------------------------
 
-The table gives what the covering benches showed in the whole sign-off run of
-the schematic, at tt, ss_cold and ff_hot.
+The table gives what the covering benches showed in the whole run of
+``.ci/run`` on commit a3f60a5, on the schematic with the extracted bank, at
+tt, ss_cold and ff_hot, and in the runs named where they were made outside
+CI.
 
 .. list-table::
    :header-rows: 1
@@ -129,32 +221,66 @@ the schematic, at tt, ss_cold and ff_hot.
    * - ID
      - Outcome
    * - R0
-     - The tap delays codes 8, 4 and 1 by 161.88, 81.88 and 21.92 ns at tt
-       with a burst error of -29.0 dB. The sequencer bench finds no failure.
+     - The tap delays codes 8, 4 and 1 by 161.884, 81.884 and 21.889 ns at
+       tt with a burst error of -34.6 dB. The sequencer bench finds no
+       failure.
    * - R1
-     - The coupled gates sit at least 0.20 V from either rail at every
-       corner, and the full-scale 120 MHz transient runs with the eight
-       samplers as load.
+     - The coupled gates sit at least 0.20 V from either rail at the three
+       corners. At three crossed corners with 1.62 V or a fast NMOS they
+       come within 0.123 to 0.146 V of vdd (on the pending list).
    * - R2
-     - Still open at ss_cold. The stage-1 output rests 0.295 V above V_M and
-       the write residue is 54 %, against 0.027 % at tt. The tap misses its
-       burst error there (-13.4 dB).
+     - Closed by R12 and R13. The write residue is 0.010, 0.079 and 0.015 %
+       at tt, ss_cold and ff_hot, and the tap's burst error at ss_cold is
+       -31.8 dB.
    * - R5
-     - Start-up settles in 569, 792 and 481 ns at tt, ss_cold and ff_hot. The
-       band gains are flat within 1.54 dB at every corner with the
-       fast-settle paths in place.
+     - Start-up settles in 560, 688 and 472 ns. The band gains are flat
+       within 1.61 dB at every corner with the fast-settle paths in place.
    * - R6
-     - The slot average is within 0.43, 0.90 and 0.38 % of the static value
-       once the stage-3 currents are steered at the drains with
-       make-before-break enables; the common-mode ripple is 2.2 to 3.0 mV.
+     - The slot average is within 0.80, 0.32 and 0.75 % of the static value.
+       At six of eight crossed corners it is 1.3 to 4.5 % off (on the
+       pending list).
    * - R8
-     - The output common mode is 0.850, 0.811 and 0.876 V, and the CMFB loop
-       has at least 98 degrees of phase margin.
+     - The output common mode is 0.848, 0.810 and 0.874 V, and the CMFB loop
+       has at least 103 degrees of phase margin. It leaves 0.8 to 1.0 V at
+       four crossed corners: 0.769 V at fs and sf, -40 C, 1.62 V, and 0.662
+       and 1.034 V where the resistors sit at the other extreme from the
+       process (on the pending list).
    * - R9
-     - The track time constant is 75, 61 and 90 ps.
+     - The track time constant is 68, 57 and 80 ps.
    * - R11
-     - The case holds: the load offset has a sigma of 3.6 mV over ten seeds
-       at tt against its 0.4 mV share.
+     - The load offset left at the stage-3 gates after the auto-zero has a
+       sigma of 0.046 mV over ten seeds at tt, against 3.6 mV without it and
+       a 0.4 mV share.
+   * - R12
+     - The tap works at every corner: burst error -34.6, -31.8 and -33.5 dB,
+       delay error 3.5, 9.2 and 3.2 ps, stage-1 level +0.027, +0.069 and
+       +0.031 V against V_M. The block benches at the eight crossed corners
+       keep the stage-1 level within +0.084 V and the write residue within
+       0.040 %.
+   * - R13
+     - The stage-1 current while holding is 354, 34 and 819 uA per side;
+       power at tt is 26.8 mW.
+   * - R14
+     - The switch stays at 30 um. The mismatch bench shows the stage-1
+       buffer, not the switch, setting the path offset.
+   * - R16
+     - The case holds: path offset sigma 6.02, 2.31 and 6.19 mV at the
+       input against 1.0 mV, ten seeds a corner.
+   * - R17
+     - The case holds: path gain sigma 1.53, 4.48 and 1.35 % against 0.7 %.
+   * - R18
+     - The noise estimate at 105 C is 0.458, 0.389 and 0.516 mV, within the
+       1.0 mV limit at each corner's process and supply.
+   * - R19
+     - On a copy of the back-end testbench at ss_cold with every gate side
+       at 0 V, vb3 reached 0.27 V after 160 ns with the 20 uA replica, 0.61 V
+       with 50 uA and 0.78 V with 100 uA, against 0.80 V when settled. The
+       note "Stage-3 bias after the first resets" gives the runs.
+   * - R20
+     - Power at tt is 26.8 mW against 50 mW.
+   * - R21
+     - The slot error at ff_hot fell from 0.91 to 0.75 % with the gate wire
+       estimate and the plate order in place, on the back-end testbench.
 
 3. Checks that found nothing
 ----------------------------
@@ -163,3 +289,26 @@ The reading also confirmed that codes 1 to 8 map to 20 ns times the code plus
 a latency of about 2 ns, that no cap is written and read at once, and that the
 selects change at least a slot away from the window edges. The tap bench at tt
 measured a latency of 1.89 ns.
+
+The review of the changed stage levels also worked the cases below through
+the netlists and found them to hold. Each was run at the operating point of
+the nine corners or in a one-path transient at ss_cold and ff_hot.
+
+- The stage-1 output rests 7 to 13 mV from V_M at every corner, and the
+  hold node sits 10 to 36 mV from V_M once the dummy switches have acted.
+- The stage-1 NMOS keeps at least 0.4 V of drain-source margin over its
+  saturation voltage at full scale.
+- The write cap is within 0.01 mV of the stage-1 output at the close of its
+  12.26 ns window at ss_cold and ff_hot.
+- At ph[x+2] rising at ss_cold, E3_x falls 371 ps after the edge, WR_x
+  208 ps later and WW_x 340 ps after that. At ph[x+7] rising the reset
+  opens before the write enable falls and 650 ps before the read enable
+  rises.
+- The reset leaves 0.21 % of the previous read on the gate, and the read
+  node settles to 0.04 %.
+- The coupling ratio is 0.911 to 0.917, and each pair half carries 106 to
+  120 uA over the nine corners with at least 0.47 V of drain margin.
+- vb3 ripples by 8 to 22 mV, in common mode and at the same phase for every
+  path. The reset's injection moves the gate common mode by -10 to +18 mV on
+  every path alike, about 0.1 mV differentially by hand estimate.
+- With every reset closed, vb3 starts up within 0.59 us at ss_cold.
