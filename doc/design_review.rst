@@ -183,7 +183,10 @@ pending is on ``signoff/pending`` with its reason.
        and the gain ahead of stage 3 falls 4.4 dB from ss_cold to ff_hot.
        The noise margin shrinks to about 14 % by hand estimate at ff_hot.
      - No circuit change. Noise terms are referred through the measured
-       gains, and the gain table is kept on the pending list.
+       gains, and the gain table is kept on the pending list. The reset's
+       kT/C is a term of the noise estimate. The load noise that the reset
+       samples a second time (about 220 uV at the input by hand estimate)
+       is not in it yet.
      - ``noise`` at every corner; ``frontend`` and ``backend`` gains.
    * - R19
      - moderate
