@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-import os
 import re
 import resource
 import sys
@@ -11,7 +10,6 @@ from pathlib import Path
 from typing import NamedTuple
 
 from tillertap import spice
-from tillertap.noise import Deck
 from tillertap.spice import SpiceError
 
 # ------------------------------------------------------------------
@@ -286,15 +284,6 @@ def read_transient(found):
 # Every block is placed here and nowhere else, so a port change is an
 # edit of one line.
 
-def supply_and_bias(deck, reference=True):
-    deck.section("supply, reference current, bias and V_M")
-    deck.add("vsupply supply 0 {vdd}", "iib supply ibias 20u")
-    deck.cell("xbias", "bias", ibias="ibias", vbn="vbn", vbp="vbp",
-              vdd="supply", vss="0")
-    if reference:
-        deck.cell("xvref", "vref", vm="vm", vin="vm", vdd="supply", vss="0")
-
-
 def input_buffer(deck):
     deck.cell("xin", "input_buffer", inp="inp", inn="inn", outp="bp",
               outn="bn", vm="vm", vbn="vbn", vbp="vbp", vdd="supply", vss="0")
@@ -358,7 +347,7 @@ def buffer_circuit(deck):
     deck.add(f"vsp sp 0 dc {SOURCE_CM} ac 0.5",
              f"vsn sn 0 dc {SOURCE_CM} ac 0.5 180",
              "rsp sp inp 50", "rsn sn inn 50")
-    supply_and_bias(deck)
+    spice.supply_and_bias(deck)
 
     deck.section("input buffer, its wire load and the samplers")
     input_buffer(deck)
@@ -478,7 +467,7 @@ def pwl(points):
 
 
 def transient_circuit(deck, vdd):
-    supply_and_bias(deck, reference=False)
+    spice.supply_and_bias(deck, reference=False)
 
     deck.section("phases through 50 ohm, 50 ps edges")
     for path in PATHS:
@@ -644,7 +633,7 @@ class Run:
         # without the seed and go on drawing from the same stream. With
         # the seed in each, every bank drew the same mismatch.
         header = self.header if self.circuits == 0 else self.continued
-        deck = Deck(title, header, self.netlist, self.cells)
+        deck = spice.Deck(title, header, self.netlist, self.cells)
         control = build(deck)
         (self.folder / f"{name}.cir").write_text("\n".join(deck.lines + [".end", ""]))
         # Plots left from earlier circuits slowed every later analysis
@@ -706,17 +695,7 @@ def measure(run):
 # ------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-             "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"{', '.join(missing)} not set; run through signoff")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SpiceError(f"{name} names no file: {os.environ[name]}")
-    return Run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-               os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
-               float(os.environ["SIGNOFF_VDD"]))
+    return Run(*spice.signoff_environment())
 
 
 def main():

@@ -9,7 +9,6 @@
 # because its noise was already counted where it was sampled.
 
 import math
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -159,25 +158,6 @@ def term_noise(name, found, resistors):
 # Deck text
 # ------------------------------------------------------------------
 
-class Deck:
-    def __init__(self, title, header, netlist, cells):
-        self.cells = cells
-        self.lines = [title, f'.include "{header}"', f'.include "{netlist}"']
-
-    def add(self, *lines):
-        self.lines.extend(lines)
-
-    def section(self, title):
-        self.lines += ["", f"* {title}"]
-
-    def cell(self, label, cell, **connections):
-        self.lines.append(spice.instance(label, cell, connections, self.cells))
-
-    def text(self, control):
-        return "\n".join(self.lines + ["", ".control", "set num_threads=1",
-                                       *control, ".endc", ".end", ""])
-
-
 def frozen(name, node, level, ac=0):
     """A noiseless source that holds node at level, ac = +1 or -1 drives it."""
     stimulus = f" ac 0.5 {0 if ac > 0 else 180}" if ac else ""
@@ -200,16 +180,6 @@ def gain_lines(name, output, reference, frequency):
              f" / (v({reference[0]}) - v({reference[1]}))")
     return [f"ac lin 1 {frequency:.10g} {frequency:.10g}",
             f"let {name} = mag({ratio})", f"print {name}"]
-
-
-def supply_and_bias(deck):
-    # The supply node is not named vdd: ngspice 45 reads that name as
-    # the parameter on a long instance line.
-    deck.section("supply, reference current, bias and V_M")
-    deck.add("vsupply supply 0 {vdd}", "iib supply ibias 20u")
-    deck.cell("xbias", "bias", ibias="ibias", vbn="vbn", vbp="vbp",
-              vdd="supply", vss="0")
-    deck.cell("xvref", "vref", vm="vm", vin="vm", vdd="supply", vss="0")
 
 
 def bank(deck, written=None, read=None, inputs=("s1p", "s1n"),
@@ -262,7 +232,7 @@ def buffer_deck(deck):
     deck.add(f"vsp sp 0 dc {SOURCE_CM} ac 0.5",
              f"vsn sn 0 dc {SOURCE_CM} ac 0.5 180",
              "rsp sp inp 50 noisy=0", "rsn sn inn 50 noisy=0")
-    supply_and_bias(deck)
+    spice.supply_and_bias(deck)
 
     deck.section("input buffer and its wire load")
     deck.cell("xin", "input_buffer", inp="inp", inn="inn", outp="bp",
@@ -293,7 +263,7 @@ def buffer_deck(deck):
 def transfer2_deck(deck, levels):
     # The stage-1 hold caps are held at the tracking level of the buffer
     # run, and the stage-1 switch is off.
-    supply_and_bias(deck)
+    spice.supply_and_bias(deck)
 
     deck.section("sampler 0 holding")
     deck.add(frozen("vbp", "bp", levels["buffer_p"]),
@@ -323,7 +293,7 @@ def transfer2_deck(deck, levels):
 
 
 def transfer3_deck(deck, levels):
-    supply_and_bias(deck)
+    spice.supply_and_bias(deck)
 
     deck.section("bank, cap 0 read, write switches off")
     deck.add(frozen("vs1p", "s1p", levels["stage1_p"]),
@@ -353,7 +323,7 @@ def transfer3_deck(deck, levels):
 
 
 def stage3_deck(deck, levels):
-    supply_and_bias(deck)
+    spice.supply_and_bias(deck)
 
     deck.section("stage 3, every read node held")
     for path in PATHS:
@@ -406,7 +376,7 @@ class Run:
                 raise SpiceError(f"{cell} has no node {', '.join(sorted(absent))}")
 
     def deck(self, title):
-        return Deck(title, self.header, self.netlist, self.cells)
+        return spice.Deck(title, self.header, self.netlist, self.cells)
 
     def simulate(self, name, text):
         path = self.folder / f"{name}.sp"
@@ -525,24 +495,10 @@ def measure(run, vdd):
 # Command line
 # ------------------------------------------------------------------
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-             "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SpiceError(f"{', '.join(missing)} not set; run through signoff")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SpiceError(f"{name} names no file: {os.environ[name]}")
-    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
-            float(os.environ["SIGNOFF_VDD"]))
-
-
 def main():
     # Every figure is computed and checked before any is printed.
     try:
-        folder, header, netlist, temp, vdd = environment()
+        folder, header, netlist, temp, vdd = spice.signoff_environment()
         figures, notes = measure(Run(folder, header, netlist, temp), vdd)
         bad = [name for name, value in figures if not math.isfinite(value)]
         if bad:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -153,3 +154,53 @@ def instance(label, cell, connections, cells):
                          f"unknown {unknown}, not connected {missing}")
     nodes = [connections[port.lower()] for port in ports]
     return f"{label} {' '.join(nodes)} {cell}"
+
+
+# ------------------------------------------------------------------
+# Command benches
+# ------------------------------------------------------------------
+
+def signoff_environment():
+    """Run folder, header, netlist, temperature and supply that signoff
+    sets for a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+             "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"{', '.join(missing)} not set; run through signoff")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise SpiceError(f"{name} names no file: {os.environ[name]}")
+    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
+            float(os.environ["SIGNOFF_VDD"]))
+
+
+class Deck:
+    def __init__(self, title, header, netlist, cells):
+        self.cells = cells
+        self.lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def section(self, title):
+        self.lines += ["", f"* {title}"]
+
+    def cell(self, label, cell, **connections):
+        self.lines.append(instance(label, cell, connections, self.cells))
+
+    def text(self, control):
+        return "\n".join(self.lines + ["", ".control", "set num_threads=1",
+                                       *control, ".endc", ".end", ""])
+
+
+def supply_and_bias(deck, reference=True):
+    # The supply node is not named vdd: ngspice 45 reads that name as
+    # the parameter on a long instance line.
+    deck.section("supply, reference current, bias and V_M")
+    deck.add("vsupply supply 0 {vdd}", "iib supply ibias 20u")
+    deck.cell("xbias", "bias", ibias="ibias", vbn="vbn", vbp="vbp",
+              vdd="supply", vss="0")
+    if reference:
+        deck.cell("xvref", "vref", vm="vm", vin="vm", vdd="supply", vss="0")
