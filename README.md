@@ -39,7 +39,7 @@ the vref replica's. The read node of each path reaches its stage-3 pair
 through a series cap. While WW_x holds the path's caps off the read node, the
 shared load rests at its own trip point and the gate side is reset to vb3,
 so the cap stores the load's offset and stage 3 gets a common mode of its
-own. vb3 comes from a replica of one pair half biased from ibias.
+own. vb3 comes from a replica of a fifth of one pair half, fed from ibias.
 
 The stage-2 bank of one path is drawn (`layout/bank.py`, `make layout`) and
 its extracted netlist is simulated in every whole-circuit run. The cell is
@@ -283,10 +283,11 @@ of wall time and 185 minutes of CPU time (10,982 s user and 111 s system).
 This is over the 150 CPU-minutes aimed at, and the excess stands on
 `signoff/pending`. The whole-circuit runs take 3.2 s of CPU per
 simulated nanosecond under that load, and the extracted bank adds about
-17 % to them (a 60 ns tap run at tt on an idle machine took 176 s with the
-extracted bank and 151 s with its schematic). Looser ngspice tolerances
-(reltol 2e-3 or 3e-3, vntol 10 µV) did not shorten a 60 ns tap run, so the
-step count is set by the clock edges. The hold and band runs were shortened
+17 % to them (a 60 ns tap run at tt, three runs sharing the 8 cores, took
+176 s with the extracted bank and 151 s with its schematic). With looser
+ngspice tolerances (reltol 2e-3 or 3e-3) the same run took 178 to 183 s,
+and with vntol 10 µV and abstol 10 pA 230 s, with seven runs sharing the
+cores, so no gain was shown. The hold and band runs were shortened
 from 390 and 355 ns to 220 and 135 ns by fitting the same samples at both
 codes and by fitting the band tones jointly with their hold images.
 
