@@ -280,7 +280,11 @@ time on a loaded machine.
 
 The whole `.ci/run`, from a clean clone with an empty HOME, took 27.9 minutes
 of wall time and 185 minutes of CPU time (10,982 s user and 111 s system).
-This is over the 150 CPU-minutes aimed at, and the excess stands on
+A later run of the same circuit and benches (commit 49be6a2, which changed
+only the Python deck helpers) gave the same figures in 21.7 minutes of wall
+time and 149 minutes of CPU time, its tap runs taking 904 to 972 s. The CPU
+time thus moves by a fifth with the load on the machine, and the 150
+CPU-minutes aimed at is not held with margin, which stands on
 `signoff/pending`. The whole-circuit runs take 3.2 s of CPU per
 simulated nanosecond under that load, and the extracted bank adds about
 17 % to them (a 60 ns tap run at tt, three runs sharing the 8 cores, took
