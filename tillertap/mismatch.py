@@ -325,14 +325,6 @@ def recombiner(deck):
     deck.cell("xrec", "recombiner", **connections)
 
 
-def driver(deck):
-    deck.cell("xdrv", "driver", sump="sump", sumn="sumn", outp="outp",
-              outn="outn", vdd="supply", vss="0", vbn="vbn", cmo="cm",
-              cmi="cm")
-    deck.add("cloadp outp 0 1p", "rloadp outp 0 2k",
-             "cloadn outn 0 1p", "rloadn outn 0 2k")
-
-
 # ------------------------------------------------------------------
 # Circuits
 # ------------------------------------------------------------------
@@ -343,10 +335,7 @@ def driver(deck):
 
 def buffer_circuit(deck):
     # Gain from the source EMF, as in the tap bench, with path 0 tracking.
-    deck.section("source, 50 ohm per side")
-    deck.add(f"vsp sp 0 dc {SOURCE_CM} ac 0.5",
-             f"vsn sn 0 dc {SOURCE_CM} ac 0.5 180",
-             "rsp sp inp 50", "rsn sn inn 50")
+    spice.source(deck, SOURCE_CM)
     spice.supply_and_bias(deck)
 
     deck.section("input buffer, its wire load and the samplers")
@@ -500,7 +489,7 @@ def transient_circuit(deck, vdd):
             deck.add(f"vg3{side}{path} {node}s 0 pwl({pwl(read_points(path, 0, [0, 0]))})",
                      f"rg3{side}{path} {node}s {node} {READ_R:g}")
     recombiner(deck)
-    driver(deck)
+    spice.driver_and_loads(deck)
 
     # Every write window starts open, so that the operating point sets
     # each stage-3 gate as a reset would. A gate left floating there

@@ -212,13 +212,8 @@ def stage3_and_driver(deck):
     deck.add(f"rholdp xrec.gp0 xrec.vb3 {HOLD_OHM} noisy=0",
              f"rholdn xrec.gn0 xrec.vb3 {HOLD_OHM} noisy=0")
 
-    deck.section("driver and its loads")
-    deck.cell("xdrv", "driver", sump="sump", sumn="sumn", outp="outp",
-              outn="outn", vdd="supply", vss="0", vbn="vbn", cmo="cm",
-              cmi="cm")
     # The loads are noiseless, since their noise is not the tap's.
-    deck.add("cloadp outp 0 1p", "rloadp outp 0 2k noisy=0",
-             "cloadn outn 0 1p", "rloadn outn 0 2k noisy=0")
+    spice.driver_and_loads(deck, noisy=False)
 
 
 # ------------------------------------------------------------------
@@ -228,10 +223,7 @@ def stage3_and_driver(deck):
 def buffer_deck(deck):
     # The source resistors are noiseless, so the figure is the tap's own.
     # Gains are taken from the source EMF (sp - sn), as in the tap bench.
-    deck.section("source, 50 ohm per side")
-    deck.add(f"vsp sp 0 dc {SOURCE_CM} ac 0.5",
-             f"vsn sn 0 dc {SOURCE_CM} ac 0.5 180",
-             "rsp sp inp 50 noisy=0", "rsn sn inn 50 noisy=0")
+    spice.source(deck, SOURCE_CM, noisy=False)
     spice.supply_and_bias(deck)
 
     deck.section("input buffer and its wire load")

@@ -204,3 +204,22 @@ def supply_and_bias(deck, reference=True):
               vdd="supply", vss="0")
     if reference:
         deck.cell("xvref", "vref", vm="vm", vin="vm", vdd="supply", vss="0")
+
+
+def source(deck, common_mode, noisy=True):
+    # AC-driven source EMFs sp and sn through 50 ohm per side
+    quiet = "" if noisy else " noisy=0"
+    deck.section("source, 50 ohm per side")
+    deck.add(f"vsp sp 0 dc {common_mode} ac 0.5",
+             f"vsn sn 0 dc {common_mode} ac 0.5 180",
+             f"rsp sp inp 50{quiet}", f"rsn sn inn 50{quiet}")
+
+
+def driver_and_loads(deck, noisy=True):
+    quiet = "" if noisy else " noisy=0"
+    deck.section("driver and its loads")
+    deck.cell("xdrv", "driver", sump="sump", sumn="sumn", outp="outp",
+              outn="outn", vdd="supply", vss="0", vbn="vbn", cmo="cm",
+              cmi="cm")
+    deck.add("cloadp outp 0 1p", f"rloadp outp 0 2k{quiet}",
+             "cloadn outn 0 1p", f"rloadn outn 0 2k{quiet}")
