@@ -198,7 +198,7 @@ def test_hold_figures(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("change, codes, problem", [
-    (460e-9, (1.0, 8.0), "code 8 holds 40.000 ns, 70 ns needed"),
+    (460e-9, (1.0, 8.0), "code 8 holds 40.000 ns, 50 ns needed"),
     (250e-9, (8.0, 1.0), "expected 1 then 8"),
     (120e-9, (1.0, 8.0), "code-1 window opens at 10.000 ns"),
     (139e-9, (1.0, 8.0), "code-1 window opens at 29.000 ns"),
@@ -223,7 +223,7 @@ def test_hold_needs_supply_columns(capsys, tmp_path):
 # band
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("length", [135e-9, 360e-9])
+@pytest.mark.parametrize("length", [115e-9, 360e-9])
 def test_band_figures_follow_the_hold_sinc(capsys, tmp_path, length):
     record = band_record(grid(length, RECORD))
     status, figures, _ = run_record(capsys, tmp_path, "band", record)
@@ -244,10 +244,10 @@ def test_band_refuses_another_code(capsys, tmp_path):
 
 
 def test_band_refuses_a_short_record(capsys, tmp_path):
-    record = band_record(grid(120e-9, RECORD))
+    record = band_record(grid(100e-9, RECORD))
     status, figures, err = run_record(capsys, tmp_path, "band", record)
     assert status != 0 and not figures
-    assert "130 ns needed" in err
+    assert "110 ns needed" in err
 
 
 # ------------------------------------------------------------------

@@ -18,8 +18,8 @@ from tillertap.measure import FRAME, SLOT
 
 F0      = 101.5625e6                    # hold tone
 SETTLE  = 30e-9                         # skipped after a code change
-HOLD    = 16 * SLOT                     # hold fit window, 2 frames
-BAND    = 40 * SLOT                     # band window, tones fitted jointly
+HOLD    = 8 * SLOT                      # hold fit window, one frame
+BAND    = 32 * SLOT                     # band window, tones fitted jointly
 
 TONES = {                               # band tones at code 1
     "gain_21_db":   21.875e6,
