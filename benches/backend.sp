@@ -125,11 +125,14 @@ ropp  outp  0      2k
 conn  outn  0      1p
 ronn  outn  0      2k
 
-* static reference, path 0 on for the whole frame
+* static reference, path 0 on whenever it is not in reset
 * The driver is AC coupled and passes no DC difference, so the static
 * and clocked cases are compared at the summing nodes. The static path is
 * reset by ww0 and read from its own copy of path 0's read steps, so it
-* differs from the clocked path 0 only in its fixed enable.
+* differs from the clocked path 0 only in its enable, which is wr0: its
+* drain must be on its reset source while ww0 is high, so it drives its
+* summing nodes through slots 7, 0 and 1, and is measured in slot 1.
+* Paths 1 to 7 sit in reset (ww high, e3 and e3b low).
 rstp  rsp0  strp   800
 rstn  rsn0  strn   800
 cstp  strp  0      250f
@@ -137,8 +140,8 @@ cstn  strn  0      250f
 xstat
 + strp vm vm vm vm vm vm vm
 + strn vm vm vm vm vm vm vm
-+ vsup 0 0 0 0 0 0 0
-+ 0 vsup vsup vsup vsup vsup vsup vsup
++ wr0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
 + ww0 vsup vsup vsup vsup vsup vsup vsup
 + statp statn vbp vsup 0 recombiner
 
@@ -178,7 +181,7 @@ xgrec
 + grdp vm vm vm vm vm vm vm
 + grdn vm vm vm vm vm vm vm
 + vsup 0 0 0 0 0 0 0
-+ 0 vsup vsup vsup vsup vsup vsup vsup
++ 0 0 0 0 0 0 0 0
 + 0 vsup vsup vsup vsup vsup vsup vsup
 + gsump gsumn vbp vsup 0 recombiner
 rggp  xgrec.gp0 xgrec.vb3 1g

@@ -32,15 +32,21 @@ xbank   bkin     bkin
 + 0 vdd vdd vdd vdd vdd vdd vdd
 + drv_load rdn in_load rdn vdd 0 bank
 
-* recombiner with path 0 enabled, the other inputs on the 0.9 V source
-* Every coupling cap is in reset, which puts its full 0.6 pF on the
-* read node, the load's heaviest case.
+* recombiner with path 1 enabled, the other inputs on the 0.9 V source
+* Path 0, on the bank's read nodes, is in reset (ww high, e3 and e3b
+* low), which puts its full 0.6 pF on the read node with the gate side
+* held by the half's own diode connection, the load's heaviest case.
+* A half cannot be reset and enabled at once, since its reset closes
+* its gate to its drain, so path 1 drives the summing nodes, with its
+* gates held at vb3 through 1 Gohm; paths 2 to 7 are in reset.
 xrec    drv_load bkin bkin bkin bkin bkin bkin bkin
 + rdn bkin bkin bkin bkin bkin bkin bkin
-+ vdd 0 0 0 0 0 0 0
-+ 0 vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 vdd 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ vdd 0 vdd vdd vdd vdd vdd vdd
 + sump sumn vbp vdd 0 recombiner
+rg1p    xrec.gp1 xrec.vb3 1g
+rg1n    xrec.gn1 xrec.vb3 1g
 
 * ------------------------------------------------------------------
 * Driver and loads

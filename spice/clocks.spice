@@ -64,53 +64,60 @@ XSC7 sb7  sck7 vdd vss clocks_inv wn=8 wp=16
 * the frame and hand over on one edge. The latch is of NANDs on the
 * inverted phases, so on either edge the rising one of e3_x and e3b_x
 * leads: the stage-3 drain switches make before they break.
+* e3b_x, which takes the drain to vdd, is the latch's complement and
+* wr_x: high in slots x+7 and x only. Through ww_x (slots x+2 to x+6)
+* both enables are low and the recombiner puts each half's drain on its
+* reset source, and e3b_x rises only once wr_x has risen, two gate
+* delays after ww_x has fallen and opened the stage-3 reset switches.
+* At ph[x+2] e3b_x pulses high for about two gate delays, between eqb_x
+* rising and wr_x falling, which only parks the drain at vdd.
 XEA0 pb1  eqb0 eq0   vdd vss clocks_nand2
 XEB0 pb2  eq0  eqb0  vdd vss clocks_nand2
 XEC0 eq0  en0  vdd vss clocks_inv wn=1 wp=2
 XED0 en0  e3_0 vdd vss clocks_inv wn=2 wp=4
-XEE0 eqb0 ebn0 vdd vss clocks_inv wn=1 wp=2
+XEE0 eqb0 wr0 ebn0 vdd vss clocks_nand2
 XEF0 ebn0 e3b_0 vdd vss clocks_inv wn=2 wp=4
 XEA1 pb2  eqb1 eq1   vdd vss clocks_nand2
 XEB1 pb3  eq1  eqb1  vdd vss clocks_nand2
 XEC1 eq1  en1  vdd vss clocks_inv wn=1 wp=2
 XED1 en1  e3_1 vdd vss clocks_inv wn=2 wp=4
-XEE1 eqb1 ebn1 vdd vss clocks_inv wn=1 wp=2
+XEE1 eqb1 wr1 ebn1 vdd vss clocks_nand2
 XEF1 ebn1 e3b_1 vdd vss clocks_inv wn=2 wp=4
 XEA2 pb3  eqb2 eq2   vdd vss clocks_nand2
 XEB2 pb4  eq2  eqb2  vdd vss clocks_nand2
 XEC2 eq2  en2  vdd vss clocks_inv wn=1 wp=2
 XED2 en2  e3_2 vdd vss clocks_inv wn=2 wp=4
-XEE2 eqb2 ebn2 vdd vss clocks_inv wn=1 wp=2
+XEE2 eqb2 wr2 ebn2 vdd vss clocks_nand2
 XEF2 ebn2 e3b_2 vdd vss clocks_inv wn=2 wp=4
 XEA3 pb4  eqb3 eq3   vdd vss clocks_nand2
 XEB3 pb5  eq3  eqb3  vdd vss clocks_nand2
 XEC3 eq3  en3  vdd vss clocks_inv wn=1 wp=2
 XED3 en3  e3_3 vdd vss clocks_inv wn=2 wp=4
-XEE3 eqb3 ebn3 vdd vss clocks_inv wn=1 wp=2
+XEE3 eqb3 wr3 ebn3 vdd vss clocks_nand2
 XEF3 ebn3 e3b_3 vdd vss clocks_inv wn=2 wp=4
 XEA4 pb5  eqb4 eq4   vdd vss clocks_nand2
 XEB4 pb6  eq4  eqb4  vdd vss clocks_nand2
 XEC4 eq4  en4  vdd vss clocks_inv wn=1 wp=2
 XED4 en4  e3_4 vdd vss clocks_inv wn=2 wp=4
-XEE4 eqb4 ebn4 vdd vss clocks_inv wn=1 wp=2
+XEE4 eqb4 wr4 ebn4 vdd vss clocks_nand2
 XEF4 ebn4 e3b_4 vdd vss clocks_inv wn=2 wp=4
 XEA5 pb6  eqb5 eq5   vdd vss clocks_nand2
 XEB5 pb7  eq5  eqb5  vdd vss clocks_nand2
 XEC5 eq5  en5  vdd vss clocks_inv wn=1 wp=2
 XED5 en5  e3_5 vdd vss clocks_inv wn=2 wp=4
-XEE5 eqb5 ebn5 vdd vss clocks_inv wn=1 wp=2
+XEE5 eqb5 wr5 ebn5 vdd vss clocks_nand2
 XEF5 ebn5 e3b_5 vdd vss clocks_inv wn=2 wp=4
 XEA6 pb7  eqb6 eq6   vdd vss clocks_nand2
 XEB6 pb0  eq6  eqb6  vdd vss clocks_nand2
 XEC6 eq6  en6  vdd vss clocks_inv wn=1 wp=2
 XED6 en6  e3_6 vdd vss clocks_inv wn=2 wp=4
-XEE6 eqb6 ebn6 vdd vss clocks_inv wn=1 wp=2
+XEE6 eqb6 wr6 ebn6 vdd vss clocks_nand2
 XEF6 ebn6 e3b_6 vdd vss clocks_inv wn=2 wp=4
 XEA7 pb0  eqb7 eq7   vdd vss clocks_nand2
 XEB7 pb1  eq7  eqb7  vdd vss clocks_nand2
 XEC7 eq7  en7  vdd vss clocks_inv wn=1 wp=2
 XED7 en7  e3_7 vdd vss clocks_inv wn=2 wp=4
-XEE7 eqb7 ebn7 vdd vss clocks_inv wn=1 wp=2
+XEE7 eqb7 wr7 ebn7 vdd vss clocks_nand2
 XEF7 ebn7 e3b_7 vdd vss clocks_inv wn=2 wp=4
 
 * ------------------------------------------------------------------
