@@ -39,19 +39,27 @@ XBC   vb3  vss             sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 * 20 uA from two vbp units into an NMOS diode, five times that from a
 * PMOS diode the size of one source, so each source gives 100 uA. The
 * sources are at the bias diode's density (2.5 uA per square) so vbr
-* sits where vbp does and the NMOS sink keeps its drain margin at
-* ss_cold. A local diode rather than vbp itself keeps the sources' gate
-* area (about 23 pF) and the kicks of their drains off the shared vbp.
+* sits where vbp does (0.24 V at ss_cold), and the NMOS mirror is at
+* half the bias mirror's density, so its sink keeps 90 mV over its
+* saturation voltage there. A local diode rather than vbp itself keeps
+* the sources' gate area (about 23 pF) and the kicks of their drains
+* off the shared vbp. Each source is 80/2: 160 um2, about 0.25 % of
+* current sigma, which is 0.35 % between the halves and about 0.4 mV at
+* the gate (the pair's own offset was 3.3 to 3.7 mV there).
 XBQ   bn3  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBN   bn3  bn3   vss   vss  sky130_fd_pr__nfet_01v8     w=4  l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XBM   vbr  bn3   vss   vss  sky130_fd_pr__nfet_01v8     w=20 l=2    nf=2 ad=2.9 as=5.8 pd=23 ps=46
+XBN   bn3  bn3   vss   vss  sky130_fd_pr__nfet_01v8     w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBM   vbr  bn3   vss   vss  sky130_fd_pr__nfet_01v8     w=40 l=2    nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 XBP   vbr  vbr   vdd   vdd  sky130_fd_pr__pfet_01v8     w=80 l=2    nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 
 * While a half is not in reset its source is steered to a shared dump,
-* an lvt diode that sits near the reset level, so no source ever leaves
+* an lvt diode carrying the six idle sources, so no source ever leaves
 * saturation. Switched off into its own drain instead, each source's
-* channel charge kicked vbr by 10 mV a slot.
-XDM   dump dump  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5  nf=6 ad=8.7 as=10.15 pd=64.16 ps=74.85
+* channel charge kicked vbr by 10 mV a slot, and the stored gate common
+* mode then differed by 10 mV between paths (slot error 1.65 % at tt).
+* The source switches (XK 32/0.15, XH 16/0.15, lvt) pass the reset
+* level of 0.81 V from a 1.62 V gate at ss_cold: at 8/0.15 XK dropped
+* 0.64 V there and put its source into triode.
+XDM   dump dump  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12
 
 * ------------------------------------------------------------------
 * paths
@@ -118,16 +126,16 @@ XDP0  vdd  e3b_0 dp0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN0  vdd  e3b_0 dn0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP0  qp0  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN0  qn0  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP0  dp0  rs0  qp0  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN0  dn0  rs0  qn0  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP0  dp0  rs0  qp0  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN0  dn0  rs0  qn0  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA0  rs0  e3_0  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB0  rs0  e3b_0 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC0  rm0  e3_0  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD0  rs0  e3b_0 rm0  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE0  rb0  rs0   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF0  rb0  rs0   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP0  dump   rb0  qp0  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN0  dump   rb0  qn0  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP0  dump   rb0  qp0  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN0  dump   rb0  qn0  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 1
 XCP1  gp1 inp1            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -147,16 +155,16 @@ XDP1  vdd  e3b_1 dp1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN1  vdd  e3b_1 dn1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP1  qp1  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN1  qn1  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP1  dp1  rs1  qp1  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN1  dn1  rs1  qn1  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP1  dp1  rs1  qp1  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN1  dn1  rs1  qn1  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA1  rs1  e3_1  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB1  rs1  e3b_1 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC1  rm1  e3_1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD1  rs1  e3b_1 rm1  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE1  rb1  rs1   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF1  rb1  rs1   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP1  dump   rb1  qp1  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN1  dump   rb1  qn1  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP1  dump   rb1  qp1  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN1  dump   rb1  qn1  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 2
 XCP2  gp2 inp2            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -176,16 +184,16 @@ XDP2  vdd  e3b_2 dp2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN2  vdd  e3b_2 dn2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP2  qp2  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN2  qn2  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP2  dp2  rs2  qp2  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN2  dn2  rs2  qn2  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP2  dp2  rs2  qp2  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN2  dn2  rs2  qn2  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA2  rs2  e3_2  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB2  rs2  e3b_2 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC2  rm2  e3_2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD2  rs2  e3b_2 rm2  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE2  rb2  rs2   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF2  rb2  rs2   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP2  dump   rb2  qp2  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN2  dump   rb2  qn2  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP2  dump   rb2  qp2  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN2  dump   rb2  qn2  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 3
 XCP3  gp3 inp3            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -205,16 +213,16 @@ XDP3  vdd  e3b_3 dp3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN3  vdd  e3b_3 dn3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP3  qp3  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN3  qn3  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP3  dp3  rs3  qp3  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN3  dn3  rs3  qn3  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP3  dp3  rs3  qp3  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN3  dn3  rs3  qn3  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA3  rs3  e3_3  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB3  rs3  e3b_3 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC3  rm3  e3_3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD3  rs3  e3b_3 rm3  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE3  rb3  rs3   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF3  rb3  rs3   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP3  dump   rb3  qp3  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN3  dump   rb3  qn3  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP3  dump   rb3  qp3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN3  dump   rb3  qn3  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 4
 XCP4  gp4 inp4            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -234,16 +242,16 @@ XDP4  vdd  e3b_4 dp4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN4  vdd  e3b_4 dn4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP4  qp4  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN4  qn4  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP4  dp4  rs4  qp4  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN4  dn4  rs4  qn4  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP4  dp4  rs4  qp4  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN4  dn4  rs4  qn4  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA4  rs4  e3_4  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB4  rs4  e3b_4 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC4  rm4  e3_4  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD4  rs4  e3b_4 rm4  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE4  rb4  rs4   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF4  rb4  rs4   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP4  dump   rb4  qp4  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN4  dump   rb4  qn4  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP4  dump   rb4  qp4  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN4  dump   rb4  qn4  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 5
 XCP5  gp5 inp5            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -263,16 +271,16 @@ XDP5  vdd  e3b_5 dp5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN5  vdd  e3b_5 dn5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP5  qp5  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN5  qn5  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP5  dp5  rs5  qp5  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN5  dn5  rs5  qn5  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP5  dp5  rs5  qp5  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN5  dn5  rs5  qn5  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA5  rs5  e3_5  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB5  rs5  e3b_5 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC5  rm5  e3_5  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD5  rs5  e3b_5 rm5  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE5  rb5  rs5   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF5  rb5  rs5   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP5  dump   rb5  qp5  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN5  dump   rb5  qn5  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP5  dump   rb5  qp5  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN5  dump   rb5  qn5  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 6
 XCP6  gp6 inp6            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -292,16 +300,16 @@ XDP6  vdd  e3b_6 dp6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN6  vdd  e3b_6 dn6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP6  qp6  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN6  qn6  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP6  dp6  rs6  qp6  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN6  dn6  rs6  qn6  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP6  dp6  rs6  qp6  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN6  dn6  rs6  qn6  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA6  rs6  e3_6  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB6  rs6  e3b_6 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC6  rm6  e3_6  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD6  rs6  e3b_6 rm6  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE6  rb6  rs6   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF6  rb6  rs6   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP6  dump   rb6  qp6  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN6  dump   rb6  qn6  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP6  dump   rb6  qp6  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN6  dump   rb6  qn6  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * path 7
 XCP7  gp7 inp7            sky130_fd_pr__cap_mim_m3_1  w=17 l=17
@@ -321,15 +329,15 @@ XDP7  vdd  e3b_7 dp7  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XDN7  vdd  e3b_7 dn7  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XIP7  qp7  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
 XIN7  qn7  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XKP7  dp7  rs7  qp7  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XKN7  dn7  rs7  qn7  vss  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
+XKP7  dp7  rs7  qp7  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+XKN7  dn7  rs7  qn7  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA7  rs7  e3_7  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGB7  rs7  e3b_7 vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGC7  rm7  e3_7  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGD7  rs7  e3b_7 rm7  vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGE7  rb7  rs7   vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGF7  rb7  rs7   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHP7  dump   rb7  qp7  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHN7  dump   rb7  qn7  vss  sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP7  dump   rb7  qp7  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XHN7  dump   rb7  qn7  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 .ends recombiner
