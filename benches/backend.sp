@@ -153,7 +153,8 @@ xstat
 * driver and loads; the driver has a supply branch of its own. The cap
 * nodes are held at vm and driven from there. The gate sides of the
 * coupling caps return to vb3 through 1 Gohm, which stands for the reset
-* and sets their operating point; at f0 it is an open circuit.
+* and sets their operating point; at f0 it is an open circuit. Paths 1
+* to 7 sit in reset (ww high, e3 and e3b low).
 vdrv  vsup  vdrv   0
 vbk   vsup  vbk    0
 xg    vm vm
