@@ -161,11 +161,12 @@ A .noise run of path 0 in reset, read nodes on a DC source, output
 v(gp0, gn0) from 1 kHz to 1 THz, gave 195, 184 and 206 uV at 105 C at tt,
 ss and ff with their supplies, against 133 uV for sqrt(2 kT/C) on 0.59 pF:
 2.15, 1.9 and 2.4 kT/C per half. Referred to the input through the gains
-ahead of the gate (-0.1, +1.0 and -1.7 dB at tt, ss_cold and ff_hot),
-about 0.20, 0.16 and 0.25 mV, against 0.14, 0.12 and 0.16 mV for the old
-term. In quadrature with the rest of the estimate (0.458, 0.389 and
-0.516 mV with the old term) the total becomes about 0.48, 0.40 and
-0.55 mV, against 1.0 mV. ``tillertap/noise.py`` still adds the old term.
+ahead of the gate that the noise bench measures (0.893, 1.052 and 0.815
+at tt, ss_cold and ff_hot), that is 218, 175 and 252 uV, against 149,
+126 and 163 uV for the old term. The noise bench on this circuit gives
+0.453, 0.384 and 0.511 mV with the old term; with the new one in its
+place, 0.481, 0.403 and 0.546 mV, against 1.0 mV.
+``tillertap/noise.py`` still adds the old term.
 
 ``tillertap/noise.py`` needs two changes, which are not made here:
 
@@ -192,4 +193,8 @@ transient runs the real clocks.
 - vb3's replica is kept only as the benches' hold level; it can go once
   the benches hold the gates at a level of their own.
 - The start-up bench was not run with the clocks running, which is where
-  the new reset acts.
+  the new reset acts. With the clocks stopped the latches rest with every
+  e3_x and ww_x high, so every half is closed onto the summing node
+  (0.77 V at tt), as every path was enabled before. vbr settles about
+  120 ns after vbp (at 360 ns of the run at tt), while its 100 uA sink
+  pulls the sources' 23 pF of gate down; no reset is defined before.
