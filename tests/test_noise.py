@@ -76,15 +76,6 @@ def test_kt_c_of_a_hold_cap():
     assert noise.kt_c(105.0, 250e-15) > noise.kt_c(27.0, 250e-15)
 
 
-def test_reset_term_is_differential_kt_c():
-    # two 0.59 pF caps at 105 C: sqrt(2) x 94.1 uV, referred through 0.5
-    term = noise.reset_term(105.0, 0.59e-12, (2.0, 0.25))
-    assert term.node == pytest.approx(133.1e-6, rel=1e-3)
-    assert noise.referred(term) == pytest.approx(266.2e-6, rel=1e-3)
-    assert noise.reset_term(105.0, 1.18e-12, (1.0,)).node == \
-        pytest.approx(94.1e-6, rel=1e-3)
-
-
 # ------------------------------------------------------------------
 # ngspice output
 # ------------------------------------------------------------------
@@ -218,6 +209,8 @@ def canned_logs():
         "noise_stage3": ("level_out_p = 0.9\nlevel_out_n = 0.9\n"
                          "onoise_total = 5.0e-05\n" + summary
                          + "gain_f0 = 2.0\ngain_coupling = 0.8\n"),
+        "noise_reset": ("level_gate_p = 0.8\nlevel_gate_n = 0.8\n"
+                        "onoise_total = 1.6e-04\n" + summary),
     }
 
 
@@ -257,9 +250,10 @@ def test_bench_combines_the_terms(bench, capsys, tmp_path):
     assert figures["noise_stage3_uv"] == pytest.approx(stage3, abs=1e-3)
     assert figures["noise_stage3_node_uv"] == pytest.approx(50, abs=1e-3)
     assert figures["gain_stage1_db"] == pytest.approx(noise.db(0.5), abs=1e-4)
-    # coupling reset: sqrt(2 kT/C) through 2 0.5 1 0.8
-    coupling = math.sqrt(2) * noise.kt_c(TEMP, noise.COUPLING) * 1e6 / 0.8
+    # coupling reset: 160 uV at the gate through 2 0.5 1 0.8
+    coupling = 200
     assert figures["noise_coupling_uv"] == pytest.approx(coupling, abs=1e-3)
+    assert figures["noise_coupling_node_uv"] == pytest.approx(160, abs=1e-3)
     assert figures["gain_coupling_db"] == pytest.approx(noise.db(0.8), abs=1e-4)
     expected = math.sqrt(100**2 + 300**2 + 100**2 + stage3**2
                          + coupling**2) / 1e3
@@ -278,6 +272,8 @@ def test_bench_combines_the_terms(bench, capsys, tmp_path):
     ("noise_transfer3", "gain_settled = 1.0\n", "gain_settled = nan\n", "gain_settled"),
     ("noise_stage3", "onoise_total = 5.0e-05\n", "onoise_total = ****\n", "onoise_total"),
     ("noise_stage3", "gain_coupling = 0.8\n", "", "gain_coupling"),
+    ("noise_reset", "onoise_total = 1.6e-04\n", "", "onoise_total"),
+    ("noise_reset", "level_gate_n = 0.8\n", "level_gate_n = 0.05\n", "rail"),
     ("noise_buffer", "level_hold_p = 0.88\n", "level_hold_p = 1.79\n", "rail"),
     ("noise_resistors", "poly_high", "poly_hi", "poly_high"),
 ])

@@ -28,7 +28,6 @@ OUTPUT    = ("1k", "200meg")    # band of the continuous output
 PER_DEC   = 20                  # noise points per decade
 SOURCE_CM = 0.9                 # input common mode
 CAP_CHECK = 1e-12               # load of the poly resistor check
-COUPLING  = 0.59e-12            # stage-3 coupling cap, reset during ww
 HOLD_OHM  = "1g"                # stands for the reset on a coupled gate
 BOLTZMANN = 1.380649e-23
 TIMEOUT   = 600                 # seconds per ngspice run
@@ -83,11 +82,6 @@ def total(terms):
 def kt_c(temp_c, capacitance):
     """rms of kT/C on one capacitor, V."""
     return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
-
-
-def reset_term(temp_c, capacitance, gains):
-    """Differential kT/C left on a pair of coupling caps by their reset."""
-    return Term("coupling", math.sqrt(2) * kt_c(temp_c, capacitance), gains)
 
 
 def db(gain):
@@ -195,22 +189,24 @@ def bank(deck, written=None, read=None, inputs=("s1p", "s1n"),
     deck.cell("xb0", "bank", **connections)
 
 
-def stage3_and_driver(deck):
-    # read nodes rdp0 to rdp7, path 0 enabled and read, 1 to 7 in reset
-    # The gate side of path 0 returns to vb3 through a noiseless 1 Gohm,
-    # which stands for the reset and sets its operating point; the reset's
-    # kT/C is a term of its own.
+def stage3_and_driver(deck, reset=False):
+    # read nodes rdp0 to rdp7, path 0 enabled and read (or in reset), 1 to
+    # 7 in reset
+    # A gate side that is read returns to vb3 through a noiseless 1 Gohm,
+    # which sets its operating point; the noise that its reset leaves is a
+    # term of its own.
     connections = {"outp": "sump", "outn": "sumn", "vbp": "vbp",
                    "vdd": "supply", "vss": "0"}
     for path in PATHS:
         connections[f"inp{path}"] = f"rdp{path}"
         connections[f"inn{path}"] = f"rdn{path}"
-        connections[f"e3_{path}"] = "supply" if path == 0 else "0"
-        connections[f"e3b_{path}"] = "0" if path == 0 else "supply"
-        connections[f"ww{path}"] = "0" if path == 0 else "supply"
+        connections[f"e3_{path}"] = "supply" if path == 0 and not reset else "0"
+        connections[f"e3b_{path}"] = "0"
+        connections[f"ww{path}"] = "supply" if path or reset else "0"
     deck.cell("xrec", "recombiner", **connections)
-    deck.add(f"rholdp xrec.gp0 xrec.vb3 {HOLD_OHM} noisy=0",
-             f"rholdn xrec.gn0 xrec.vb3 {HOLD_OHM} noisy=0")
+    if not reset:
+        deck.add(f"rholdp xrec.gp0 xrec.vb3 {HOLD_OHM} noisy=0",
+                 f"rholdn xrec.gn0 xrec.vb3 {HOLD_OHM} noisy=0")
 
     # The loads are noiseless, since their noise is not the tap's.
     spice.driver_and_loads(deck, noisy=False)
@@ -330,6 +326,37 @@ def stage3_deck(deck, levels):
     control += gain_lines("gain_f0", ("outp", "outn"), ("rdp0", "rdn0"), F0)
     control += gain_lines("gain_coupling", ("xrec.gp0", "xrec.gn0"),
                           ("rdp0", "rdn0"), F0)
+    return deck.text(control)
+
+
+def reset_deck(deck, levels):
+    # While ww_0 is high no bank inverter drives the read node, so the
+    # load rests at its trip point, and each stage-3 half is closed gate to
+    # drain. The coupling cap keeps the gate less the read node when the
+    # reset opens, so that difference is the noise that stays, the load's
+    # included. The two probes only read nodes.
+    spice.supply_and_bias(deck)
+
+    deck.section("bank, every inverter and write switch off")
+    deck.add(frozen("vs1p", "s1p", levels["stage1_p"], ac=+1),
+             frozen("vs1n", "s1n", levels["stage1_n"], ac=-1))
+    bank(deck, outputs=("rdp0", "rdn0"))
+    for cap in PATHS:
+        deck.add(frozen(f"vcp{cap}", f"xb0.cp{cap}", levels["cap_p"]),
+                 frozen(f"vcn{cap}", f"xb0.cn{cap}", levels["cap_n"]))
+
+    deck.section("stage 3, every path in reset")
+    for path in PATHS[1:]:
+        deck.add(frozen(f"vrp{path}", f"rdp{path}", levels["read_p"]),
+                 frozen(f"vrn{path}", f"rdn{path}", levels["read_n"]))
+    stage3_and_driver(deck, reset=True)
+    deck.add("egate gate 0 xrec.gp0 xrec.gn0 1",
+             "eread read 0 rdp0 rdn0 1")
+
+    control = ["op", "let level_gate_p = v(xrec.gp0)",
+               "let level_gate_n = v(xrec.gn0)",
+               "print level_gate_p level_gate_n"]
+    control += noise_lines(("gate", "read"), "vs1p", WIDE)
     return deck.text(control)
 
 
@@ -454,8 +481,13 @@ def measure(run, vdd):
     notes.append(("stage3", leading))
 
     # reset of the stage-3 coupling caps
-    terms.append(reset_term(run.temp, COUPLING, (gain_buffer, gain_stage1,
-                                                 gain_stage2, gain_coupling)))
+    found = run.simulate("noise_reset", reset_deck(
+        run.deck("noise: stage-3 reset, the load at its trip point"), levels))
+    levels |= levels_of(found, ("gate_p", "gate_n"))
+    node, leading = term_noise("reset", found, resistors=True)
+    terms.append(Term("coupling", node, (gain_buffer, gain_stage1,
+                                         gain_stage2, gain_coupling)))
+    notes.append(("reset", leading))
 
     # levels
     for name, value in levels.items():
@@ -476,7 +508,7 @@ def measure(run, vdd):
                 ("gain_stage3_db",    db(gain_stage3)),
                 ("gain_zoh_db",       db(zoh_gain())),
                 ("level_vm_v",        levels["vm"])]
-    for side in ("hold", "cap", "read", "out"):
+    for side in ("hold", "cap", "read", "gate", "out"):
         mean = (levels[f"{side}_p"] + levels[f"{side}_n"]) / 2
         figures.append((f"level_{side}_v", mean))
     figures.append(("noise_mv", total(terms) * 1e3))
@@ -499,8 +531,8 @@ def main():
         print(f"noise: {problem}", file=sys.stderr)
         return 1
 
-    print(f"Estimate from .noise, the kT/C of three transfers and the "
-          f"coupling reset at {temp:g} C, "
+    print(f"Estimate from .noise of three transfers and of the stage-3 "
+          f"reset at {temp:g} C, "
           f"each term referred to the input through the gains ahead of it")
     for name, leading in notes:
         parts = ", ".join(f"{label} {value * 1e6:.0f} uV" for label, value in leading)
