@@ -163,26 +163,11 @@ ss and ff with their supplies, against 133 uV for sqrt(2 kT/C) on 0.59 pF:
 2.15, 1.9 and 2.4 kT/C per half. Referred to the input through the gains
 ahead of the gate that the noise bench measures (0.893, 1.052 and 0.815
 at tt, ss_cold and ff_hot), that is 218, 175 and 252 uV, against 149,
-126 and 163 uV for the old term. The noise bench on this circuit gives
-0.453, 0.384 and 0.511 mV with the old term; with the new one in its
-place, 0.481, 0.403 and 0.546 mV, against 1.0 mV.
-``tillertap/noise.py`` still adds the old term.
-
-``tillertap/noise.py`` needs two changes, which are not made here:
-
-- In ``stage3_and_driver``, paths 1 to 7 must have e3b_x low as well as
-  e3_x, so that their drains sit on their reset sources:
-  ``connections[f"e3b_{path}"] = "0"`` for every path (today "supply" for
-  paths 1 to 7, which closes their gates onto a drain at vdd less a VT).
-- The reset term: either ``math.sqrt(2 * RESET_EXCESS) * kt_c(...)`` in
-  ``reset_term`` with ``RESET_EXCESS = 2.4``, the worst of the three
-  .noise runs above, or better a .noise phase deck of its own, path 0 in
-  reset (ww0 high, e3_0 and e3b_0 low, read nodes held), output
-  ``v(xrec.gp0, xrec.gn0)`` from 1 kHz to 1 THz, its onoise_total taken
-  as the node rms of the "coupling" term.
-
-``tillertap/mismatch.py`` needs no change: the ports are the same and its
-transient runs the real clocks.
+126 and 163 uV for the old term. The noise bench now takes this term from a .noise run of its own: path 0
+in reset with the bank's load at its trip point on the read node, and the
+noise of the gate less the read node, which is what the cap keeps. At tt
+and 105 C it gives 181 uV at the gate and 202 uV at the input, and the
+noise estimate 0.474 mV against 1.0 mV (noise bench, schematic).
 
 6. Not done
 -----------
