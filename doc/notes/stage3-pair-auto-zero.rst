@@ -163,7 +163,9 @@ ss and ff with their supplies, against 133 uV for sqrt(2 kT/C) on 0.59 pF:
 2.15, 1.9 and 2.4 kT/C per half. Referred to the input through the gains
 ahead of the gate that the noise bench measures (0.893, 1.052 and 0.815
 at tt, ss_cold and ff_hot), that is 218, 175 and 252 uV, against 149,
-126 and 163 uV for the old term. The noise bench now takes this term from a .noise run of its own: path 0
+126 and 163 uV for the old term.
+
+The noise bench now takes this term from a .noise run of its own: path 0
 in reset with the bank's load at its trip point on the read node, and the
 noise of the gate less the read node, which is what the cap keeps. At tt
 and 105 C it gives 181 uV at the gate and 202 uV at the input, and the
