@@ -9,7 +9,7 @@
 + ww0 ww1 ww2 ww3 ww4 ww5 ww6 ww7
 + outp outn vbp vdd vss
 
-* shared loads, gain R_L / (R_S + 1/gm) of about 1.4
+* shared loads, gain R_L / (R_S + 1/gm) of about 1.0 to 1.2
 XLP   vdd  outp           sky130_fd_pr__res_generic_po w=2 l=52
 XLN   vdd  outn           sky130_fd_pr__res_generic_po w=2 l=52
 
@@ -90,8 +90,9 @@ XDM   dump dump  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.
 * switch opens at the fall of ww_x; rs_x, the NOR of e3_x and e3b_x,
 * then lets go of the source one gate delay later, and its inverse rb_x
 * steers the source to the dump. The gate is thus isolated before its
-* drain leaves the reset level, and no drain ever floats for more than
-* a gate delay.
+* drain leaves the reset level. Going into the reset the drain is left
+* undriven for about 0.3 ns at ss_cold and falls to about 0.37 V, which
+* the reset recovers within 1 ns.
 *
 * The reset switch closes the gate on the drain, which the loop holds at
 * the gate level, so nearly all of its channel and overlap charge lands

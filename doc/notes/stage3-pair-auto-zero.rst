@@ -54,9 +54,11 @@ place of an inverter in clocks.spice), so it stays low through the reset
 and rises two gate delays after ww_x has fallen and opened XZ. The
 recombiner takes the NOR of e3_x and e3b_x (rs_x) for XK, and its inverse
 (rb_x) steers the source to a shared lvt dump diode while the half is not
-in reset. The gate is isolated before its drain leaves the reset level,
-and no drain floats for more than a gate delay. The recombiner's ports
-are unchanged.
+in reset. The gate is isolated before its drain leaves the reset level.
+Going into the reset the drain is undriven for about 0.3 ns at ss_cold and
+falls to about 0.37 V, which pulls the gate common mode down 72 mV for
+under 1 ns (a stand-in bench of the design review). The recombiner's
+ports are unchanged.
 
 Choices that the runs forced:
 
