@@ -9,7 +9,10 @@ followed, stage levels defined per stage and the AC-coupled stage 3, was
 reviewed from the specification, the plan and the changed netlists alone,
 by hand calculation and by small simulations of the changed blocks at
 ss_cold, ff_hot and their operating points at the crossed corners (R16 to
-R21). Each finding is kept below with its failing case, its severity, the
+R21). The stage-3 auto-zero that answered R16 and R17 was reviewed in the
+same way, from the specification, the plan and the changed recombiner and
+clock netlists, with small simulations on stand-in loads at tt, ss_cold,
+ff_hot and two crossed corners (R22 to R24). Each finding is kept below with its failing case, its severity, the
 fix taken, and the bench or run that shows it. No limit of the
 specification was eased for any of them.
 
@@ -166,17 +169,20 @@ pending is on ``signoff/pending`` with its reason.
        resistors, 3.3 to 3.7 mV at the gate, seen through a gain of 0.46 to
        0.70), and the stage-1 PMOS diode (32/0.15) carries about 2.3 mV of
        VT sigma.
-     - Not made yet: stage 3 inside the auto-zero (each half closed gate to
-       drain on a defined current while WW_x is high) and the stage-1
-       offset carried by large devices.
-     - ``mismatch`` path offset, pending with its figures.
+     - Stage 3 inside the auto-zero: while WW_x is high each half is
+       closed gate to drain on its own 80/2 PMOS source, so the coupling
+       cap stores that half's own gate level for 100 uA. A third drain
+       state steers each source, and e3b_x rises only after WR_x. The
+       stage-1 and stage-2 devices were enlarged with their family.
+     - ``mismatch`` path offset at three corners.
    * - R17
      - moderate
      - The stage-3 current of each half follows its own VT and source
        resistor, about 1.4 % of gain sigma against 0.7 % for the whole
        path.
-     - As R16.
-     - ``mismatch`` path gain, pending with its figures.
+     - As R16, and source resistors of 4 um poly (1.1 % of mismatch
+       against 4.2 %).
+     - ``mismatch`` path gain at three corners.
    * - R18
      - moderate
      - Stage 1 has a gain of 0.94 to 0.67 rather than 1 over the corners,
@@ -193,8 +199,8 @@ pending is on ``signoff/pending`` with its reason.
      - The stage-3 gates have no DC path while WW_x is low. With every gate
        at 0 V after power-up, the first resets pull vb3 down and the 20 uA
        replica recharges it by about 30 mV a frame.
-     - A 100 uA replica recovered within 120 ns but moved two rows out of
-       their limits, so the 20 uA replica is kept and the item is pending.
+     - Closed by the change of R16: no gate is reset to vb3 any more, and
+       each reaches its own level in its path's first reset.
      - A copy of ``backend`` with every gate at 0 V, run at ss_cold.
    * - R20
      - minor
@@ -208,6 +214,31 @@ pending is on ``signoff/pending`` with its reason.
      - Top plate on the gate, bottom plate on the read node, and 15 fF on
        each gate.
      - ``backend`` slot error and ``tap`` at three corners.
+
+   * - R22
+     - moderate
+     - With the stage-3 pair inside the auto-zero its offset is set by the
+       two 80/2 reset sources: 0.44 % of current sigma between the halves
+       at tt (0.51 % at ss_cold, 30 seeds) through 0.80 mS gives 0.54 to
+       0.60 mV at the gate, and 0.68 to 0.77 mV at the input against the
+       plan's 0.4 mV share.
+     - None yet. Larger sources (160/4) would halve it for four times their
+       gate area on vbr.
+     - ``mismatch`` path offset, pending with its figures.
+   * - R23
+     - minor
+     - The reset loop leaves 162 uV (tt) to 202 uV (ff_hot) of noise across
+       the coupling caps at 105 C, about 1.55 times 2kT/C, a fourth sampled
+       term that the plan's noise table lacks.
+     - The noise bench takes the term from a .noise run of the reset loop
+       with the bank's load at its trip point.
+     - ``noise`` at every corner.
+   * - R24
+     - minor
+     - The sixteen reset sources run all the time, so stage 3 draws about
+       4.1 mW at tt against the plan's 1 mW (2.9 mW before the change).
+     - None needed for the limit: the tap draws well under 50 mW.
+     - ``hold`` power at tt.
 
 2. Outcome of the covering runs
 ------------------------------
