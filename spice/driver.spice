@@ -129,16 +129,16 @@ xhn   cmo      outn     sky130_fd_pr__res_generic_po  w=1 l=12
 * Common-mode reference, 0.9 V
 * ------------------------------------------------------------------
 
-* A quarter of the level comes from vdd and the rest from 10 uA in the
-* divider resistance; their corner shifts cancel within 10 mV.
+* The level is the VGS of an NMOS diode fed from ibias, so neither the
+* supply nor a poly resistor sets it. A divider level follows the resistor
+* corner against a current that does not.
 * two vbn units
 xrs1  vref_m   vbn      vss      vss  sky130_fd_pr__nfet_01v8     w=2   l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  m=2
-* L = 1 for a 10 uA copy that holds with 0.7 to 1.1 V across it
+* L = 1 for a 10 uA copy that holds with 0.65 to 1.15 V across it
 xrs2  vref_m   vref_m   vdd      vdd  sky130_fd_pr__pfet_01v8     w=4   l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
 xri   vref     vref_m   vdd      vdd  sky130_fd_pr__pfet_01v8     w=4   l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-* about 500 and 78 kohm: 0.135 of vdd plus 10 uA into 67 kohm
-xr1   vdd      vref     vss  sky130_fd_pr__res_high_po   w=0.35 l=494
-xr2   vref     vss      vss  sky130_fd_pr__res_high_po   w=0.35 l=77
+* 17 uA/sq at L = 4: VGS near 0.9 V with the smallest spread over corners
+xrd   vref     vref     vss      vss  sky130_fd_pr__nfet_01v8     w=2.4 l=4    ad=0.70 as=0.70 pd=5.38  ps=5.38
 
 * ------------------------------------------------------------------
 * CMFB amplifier
