@@ -3,14 +3,26 @@
 * ------------------------------------------------------------------
 .subckt input_buffer inp inn outp outn vm vbn vbp vdd vss
 
+* The pull-ups and their replica sit in isolated p-wells (deep n-well)
+* with the body on the source. With the body on the substrate, the pull-up
+* gate bias came within 0.15 V of vdd at 1.62 V.
+
 * positive output
 * pull-up follows inp, pull-down is driven from inn
-XUPP  vdd   gupp  outp  vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
-XDNP  outp  gdnp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
+XUPP  vdd   gupp  outp  outp  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145  ps=169
+* 56 um: the smaller pull-down gm holds the buffer gain where the
+* substrate-body pull-up had it
+XDNP  outp  gdnp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=56  l=0.5 nf=8  ad=8.12 as=10.2 pd=58.3 ps=72.9
 
 * negative output
-XUPN  vdd   gupn  outn  vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
-XDNN  outn  gdnn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145 ps=169
+XUPN  vdd   gupn  outn  outn  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145  ps=169
+XDNN  outn  gdnn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=56  l=0.5 nf=8  ad=8.12 as=10.2 pd=58.3 ps=72.9
+
+* p-well to deep n-well junctions, 17 x 13 um per pull-up at 0.8 V reverse
+* The kit's pw2dn diode model stopped the front-end transient at fs, 105 C
+* (timestep too small at vm), so the junctions are fixed estimates.
+CWUP  outp  vdd   80f
+CWUN  outn  vdd   80f
 
 * coupling, 3 pF into 26 kohm with the gate: 1.8 MHz corner, 90 ns
 XCUPP inp   gupp              sky130_fd_pr__cap_mim_m3_1  w=38 l=38
@@ -37,12 +49,14 @@ XFDNB gdnn  gdnn  vbdn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as
 * pull-up replica, 1/10 of the follower with its source on vm
 * The 80 uA it puts into vm is taken out again by the sink below it.
 * At 1/40 the replica slewed the coupled gates for 0.5 us at power-up.
-XRUP  vbup  vbup  vm    vss   sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRUP  vbup  vbup  vm    vm    sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* its own p-well, about 5 x 14 um
+CWRUP vm    vdd   30f
 XSUP  vbup  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32  l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
 XKUP  vm    vbn   vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pull-down replica, 1/10, 80 uA
-XRDN  vbdn  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRDN  vbdn  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78
 XSDN  vbdn  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32  l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 .ends input_buffer
