@@ -40,7 +40,14 @@ deep n-well junctions are loads of 80 fF on each output and 30 fF on vm.
 
 The buffer output follows V_M, which is now up to 17 mV higher where the
 replica had been starved. The smaller switch overdrive that comes with it
-raises the track time constant at 105 C by up to 20 ps.
+raises the track time constant at 105 C by up to 20 ps. The stage-1 level
+and the write residue stay within +0.053 V and 0.046 % at every corner.
+
+The startup bench at tt settles in 723 ns, against 560 ns before, with the
+driver's NMOS gates last. The same bench with the new driver and the former
+buffer gives 560 ns, so the buffer change is the cause. At ss_cold, ff_hot
+and ss, -40 C, 1.98 V it settles in 684, 444 and 638 ns (688, 472 and
+962 ns before).
 
 The table gives the front-end bench on the schematic before and after the
 change. The figures before are those of the earlier crossed-corner runs, and
@@ -106,6 +113,34 @@ at ff, 105 C, 1.62 V a rerun of the bench.
      - 4.39
      - 95.9
      - 101.1
+   * - sf, -40 C, 1.62 V
+     - 0.279
+     - 0.364
+     - 0.616
+     - 4.46
+     - 40.5
+     - 40.6
+   * - sf, 105 C, 1.98 V
+     - 0.292
+     - 0.420
+     - 0.966
+     - 4.37
+     - 72.1
+     - 72.9
+   * - ss, -40 C, 1.98 V
+     - 0.310
+     - 0.425
+     - 0.850
+     - 4.44
+     - 39.3
+     - 39.3
+   * - ss, -40 C, 1.62 V, res and cap low
+     - 0.202
+     - 0.282
+     - 0.639
+     - 4.43
+     - 48.0
+     - 49.6
 
 The buffer gain was 4.38, 4.30 and 4.42 dB at tt, ss_cold and ff_hot, and
 4.37 dB at ff, 105 C, 1.62 V.
