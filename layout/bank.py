@@ -41,11 +41,13 @@ MET2TXT = (69, 5)
 # Two rows of eleven columns mirror about y = 0: the positive side above,
 # the negative side below. Columns are a dummy, caps 0 to 7, the read
 # cap with its load, and a dummy.
-PITCH   = 12.0
+PITCH   = 18.5
 ROW_Y   = 1.6
 COLUMNS = 11
 CAPM_LO = 0.5
 CAPM_HI = 11.5
+CAPM_X0 = 3.75
+CAPM_X1 = 14.75
 
 # horizontal met1 buses, local y of their lower edges
 BUS_VSS = 2.2
@@ -58,12 +60,22 @@ BUS_W   = 0.4
 PAD_TOP    = 10.535
 PAD_BOTTOM = 1.465
 
+# local met1 lines between the buses, local y of their centres
+LINE_MID  = 5.75
+LINE_HEAD = 6.75
+
 # column tracks on met2, local x of their centres
 TRACK_PI    = 2.05
-TRACK_PO    = 5.65
-TRACK_PLATE = 6.3
-TRACK_POB   = 9.25
+TRACK_PLATE = 6.1
+TRACK_PO    = 7.5
+TRACK_POB   = 12.85
 TRACK_W     = 0.31
+
+# device origins, local x of the diffusion's left edge
+X_WRITE = 1.4
+X_N     = 3.2
+X_FOOT  = 6.4
+X_P     = 9.35
 
 # plate island in the channel, local y (below the row)
 ISLAND_LO = -1.45
@@ -182,7 +194,7 @@ def bus(d, y):
 
 def mim(d, plate_vias):
     """The MIM of a column on the row's met3 sheet, and its top-plate vias."""
-    d.box(CAPM, CAPM_LO, CAPM_LO, CAPM_HI, CAPM_HI)
+    d.box(CAPM, CAPM_X0, CAPM_LO, CAPM_X1, CAPM_HI)
     for x, y in plate_vias:
         square(d, VIA3, x, y, 0.2)
 
@@ -215,11 +227,12 @@ def taps(d):
     d.box(LI, 0.67, low, 0.84, high)
     li_to_met1(d, 0.755, BUS_VSS + BUS_W / 2)
 
-    d.box(TAP, 10.55, 2.0, 10.96, 10.0)
-    d.box(NSDM, 10.425, 1.875, 11.085, 10.125)
-    low, high = licon_column(d, 10.755, 2.0, 10.0)
-    d.box(LI, 10.67, low, 10.84, high)
-    li_to_met1(d, 10.755, BUS_VDD + BUS_W / 2)
+    x = PITCH - 1.245
+    d.box(TAP, x - 0.205, 2.0, x + 0.205, 10.0)
+    d.box(NSDM, x - 0.33, 1.875, x + 0.33, 10.125)
+    low, high = licon_column(d, x, 2.0, 10.0)
+    d.box(LI, x - 0.085, low, x + 0.085, high)
+    li_to_met1(d, x, BUS_VDD + BUS_W / 2)
 
 
 def inverter(d, write):
@@ -230,14 +243,14 @@ def inverter(d, write):
     y_in = BUS_IN + BUS_W / 2
 
     # implants and wells
-    d.box(NSDM, 1.275, 1.875, 6.425, 10.125)
-    d.box(LVTN, 1.25, 1.1, 6.48, 10.9)
-    d.box(PSDM, 6.925, 1.875, 10.125, 10.125)
-    d.box(NWELL, 6.86, 1.7, 11.2, 10.3)
+    d.box(NSDM, 1.275, 1.875, 8.725, 10.125)
+    d.box(LVTN, 1.25, 1.1, 8.78, 10.9)
+    d.box(PSDM, 9.225, 1.875, 16.475, 10.125)
+    d.box(NWELL, 9.16, 1.7, 17.7, 10.3)
 
     # write switch, drain on the row input, source on the plate
     if write:
-        (drain, source), ((g0, g1),) = mos(d, 1.4, 6.0, 4.0, 0.5)
+        (drain, source), ((g0, g1),) = mos(d, X_WRITE, 6.0, 4.0, 0.5)
         d.box(POLY, g0, 10.0, g1, PAD_TOP + 0.185)
         gate_pad(d, TRACK_PI, PAD_TOP)
         via1(d, TRACK_PI, PAD_TOP)
@@ -245,46 +258,55 @@ def inverter(d, write):
         li_strip(d, source, 9.5, PAD_TOP + 0.165)
         li_to_met1(d, source, PAD_TOP)
 
-    # inverter NMOS, drain on the read node
-    (drain, source), ((g0, g1),) = mos(d, 3.2, 6.0, 4.0, 0.5)
-    gate_n = (g0 + g1) / 2
-    d.box(POLY, g0, 10.0, g1, PAD_TOP + 0.185)
-    gate_pad(d, gate_n, PAD_TOP)
-    li_strip(d, drain, y_out - 0.15, 6.3)
-    li_to_met1(d, drain, y_out)
-    fp = source
-
-    # footer
-    (drain, source), ((g0, g1),) = mos(d, 5.0, 2.0, 8.0, 0.5)
-    d.box(POLY, g0, PAD_BOTTOM - 0.185, g1, 2.0)
-    gate_pad(d, TRACK_PO, PAD_BOTTOM)
-    d.box(LI, fp - 0.085, 6.4, drain + 0.085, 6.72)
-    li_to_met1(d, source, y_vss)
-
-    # inverter PMOS, drain on the read node
-    (drain, source), ((g0, g1),) = mos(d, 7.05, 2.0, 8.0, 0.15)
-    gate_p = (g0 + g1) / 2
-    d.box(POLY, g0, 10.0, g1, PAD_TOP)
-    gate_pad(d, gate_p, PAD_TOP)
-    li_to_met1(d, drain, y_out)
-    hp = source
-
-    # The 16 um header does not fit under the 11 um MIM in one finger, so it
-    # is drawn as two 8 um fingers on one drain, which LVS merges.
-    (source_a, drain, source_b), gates = mos(d, 8.5, 2.0, 8.0, 0.15, fingers=2)
+    # inverter NMOS, two 6 um fingers on one drain, drain on the read node
+    (foot_a, drain, foot_b), gates = mos(d, X_N, 4.0, 6.0, 0.75, fingers=2)
     for g0, g1 in gates:
         d.box(POLY, g0, 10.0, g1, PAD_TOP)
     d.box(POLY, gates[0][0], PAD_TOP - 0.185, gates[1][1], PAD_TOP + 0.185)
-    gate_pad(d, TRACK_POB, PAD_TOP)
-    li_to_met1(d, source_a, y_vdd)
-    li_to_met1(d, source_b, y_vdd)
-    li_to_met1(d, hp, 6.46)
-    li_to_met1(d, drain, 6.46)
-    d.box(MET1, hp - 0.115, 6.315, drain + 0.115, 6.605)
+    gate_pad(d, drain, PAD_TOP)
+    li_strip(d, drain, y_out - 0.15, 4.3)
+    li_to_met1(d, drain, y_out)
+
+    # footer, two 8 um fingers on one drain
+    (source_a, foot, source_b), gates = mos(d, X_FOOT, 2.0, 8.0, 0.5, fingers=2)
+    for g0, g1 in gates:
+        d.box(POLY, g0, PAD_BOTTOM, g1, 2.0)
+    d.box(POLY, gates[0][0], PAD_BOTTOM - 0.185, gates[1][1], PAD_BOTTOM + 0.185)
+    gate_pad(d, TRACK_PO, PAD_BOTTOM)
+    li_to_met1(d, source_a, y_vss)
+    li_to_met1(d, source_b, y_vss)
+    for x in (foot_a, foot_b, foot):
+        li_to_met1(d, x, LINE_MID)
+    d.box(MET1, foot_a - 0.115, LINE_MID - 0.15, foot + 0.115, LINE_MID + 0.15)
+
+    # PMOS stack and header in one diffusion of twelve 8 um fingers. Strips
+    # run out, mid, head, vdd, head, mid, out and back again, so the PMOS
+    # (out to mid), the stack's second device (mid to head) and the header
+    # (head to vdd) each get four fingers.
+    strips, gates = mos(d, X_P, 2.0, 8.0, 0.15, fingers=12)
+    nets = ["out", "mid", "head", "vdd", "head", "mid", "out",
+            "mid", "head", "vdd", "head", "mid", "out"]
+    header = [2, 3, 8, 9]
+    for k, (g0, g1) in enumerate(gates):
+        if k in header:
+            d.box(POLY, g0, PAD_BOTTOM, g1, 2.0)
+        else:
+            d.box(POLY, g0, 10.0, g1, PAD_TOP)
+    d.box(POLY, gates[0][0], PAD_TOP - 0.185, gates[-1][1], PAD_TOP + 0.185)
+    d.box(POLY, gates[header[0]][0], PAD_BOTTOM - 0.185,
+          gates[header[-1]][1], PAD_BOTTOM + 0.185)
+    gate_pad(d, strips[6], PAD_TOP)
+    gate_pad(d, TRACK_POB, PAD_BOTTOM)
+    rows = {"out": y_out, "vdd": y_vdd, "mid": LINE_MID, "head": LINE_HEAD}
+    for x, net in zip(strips, nets):
+        li_to_met1(d, x, rows[net])
+    for net, y in (("mid", LINE_MID), ("head", LINE_HEAD)):
+        xs = [x for x, name in zip(strips, nets) if name == net]
+        d.box(MET1, xs[0] - 0.115, y - 0.15, xs[-1] + 0.115, y + 0.15)
 
     # gate wire of N and P, from the write switch source
-    left = (2.5 if write else gate_n) - 0.145
-    d.box(MET1, left, PAD_TOP - 0.16, gate_p + 0.13, PAD_TOP + 0.16)
+    left = (2.5 if write else drain) - 0.145
+    d.box(MET1, left, PAD_TOP - 0.16, strips[6] + 0.13, PAD_TOP + 0.16)
 
 
 # ------------------------------------------------------------------
@@ -306,7 +328,7 @@ def cap_column(d):
     track(d, TRACK_PO, axis, top)
     via1(d, TRACK_PO, PAD_BOTTOM)
     track(d, TRACK_POB, axis, top)
-    via1(d, TRACK_POB, PAD_TOP)
+    via1(d, TRACK_POB, PAD_BOTTOM)
 
     # plate down to the channel, up to the gate wire
     plate_island(d, TRACK_PLATE)
@@ -327,8 +349,8 @@ def load_column(d):
     track(d, TRACK_PO, PAD_BOTTOM - 0.16, BUS_VDD + BUS_W / 2 + 0.16)
     via1(d, TRACK_PO, PAD_BOTTOM)
     via1(d, TRACK_PO, BUS_VDD + BUS_W / 2)
-    track(d, TRACK_POB, BUS_VSS + BUS_W / 2 - 0.16, PAD_TOP + 0.16)
-    via1(d, TRACK_POB, PAD_TOP)
+    track(d, TRACK_POB, PAD_BOTTOM - 0.16, BUS_VSS + BUS_W / 2 + 0.16)
+    via1(d, TRACK_POB, PAD_BOTTOM)
     via1(d, TRACK_POB, BUS_VSS + BUS_W / 2)
 
     # read-node plate onto the output bus, gate wire out to the load port
@@ -345,9 +367,9 @@ def dummy_column(d, outer):
     outer is the local x of the array's edge in this column (0 or PITCH).
     """
     axis = -ROW_Y
-    left, right = (CAPM_LO - 0.14, PITCH) if outer == 0.0 else (0.0, CAPM_HI + 0.14)
+    left, right = (CAPM_LO - 0.14, PITCH) if outer == 0.0 else (0.0, PITCH - CAPM_LO + 0.14)
     sheet(d, left, right)
-    d.box(MET3, 1.0, -0.5, 11.0, CAPM_LO)
+    d.box(MET3, 1.0, -0.5, PITCH - 1.0, CAPM_LO)
     mim(d, [(6.7, CAPM_LO + 0.3)])
     square(d, VIA3, 6.7, -0.2, 0.2)
     d.box(MET4, 6.5, -0.365, 6.9, CAPM_LO + 0.465)
@@ -361,7 +383,7 @@ def dummy_column(d, outer):
     via1(d, x_vdd, BUS_VDD + BUS_W / 2)
 
     # buses end at the row's edge, where the ports are labelled
-    x0, x1 = (CAPM_LO, PITCH) if outer == 0.0 else (0.0, CAPM_HI)
+    x0, x1 = (CAPM_LO, PITCH) if outer == 0.0 else (0.0, PITCH - CAPM_LO)
     for y in (BUS_VSS, BUS_OUT, BUS_VDD, BUS_IN):
         d.box(MET1, x0, y, x1, y + BUS_W)
 

@@ -30,8 +30,8 @@ XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 * ------------------------------------------------------------------
 
 * Each side is a stage-2 inverter at four times its width, split at the
-* output: the NMOS and its footer drive, the PMOS and its header are a
-* diode load. With the input at V_M the pair sits where the vref replica
+* output: the NMOS and its footer drive, the PMOS stack and its header are
+* a diode load. With the input at V_M the pair sits where the vref replica
 * does, so the output rests at V_M and the current is four times the
 * replica's trip current, set by vref rather than by ibias. Gain is
 * -gm_n/gm_p, near -1 in weak and strong inversion alike. Output polarity
@@ -39,13 +39,17 @@ XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 * Four times, because at ss_cold the stage is in weak inversion and sinks
 * no more than its own current into the write cap: at twice the width a
 * 0.2 V step left 0.25 % at the close of the 12.5 ns window.
-XAP   outn  hp    fp    vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XFP   fp    vdd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5  nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
-XLP   outn  outn  lp    vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
-XHP   lp    vss   vdd   vdd   sky130_fd_pr__pfet_01v8     w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=73.28 ps=91.6
-XAN   outp  hn    fn    vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XFN   fn    vdd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5  nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
-XLN   outp  outp  ln    vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=36.64 ps=54.96
-XHN   ln    vss   vdd   vdd   sky130_fd_pr__pfet_01v8     w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=73.28 ps=91.6
+* The diode's VT sets most of the stage's offset, so it is the stage-2
+* PMOS stack scaled up (two 128/0.15 in series), not one short device.
+XAP   outn  hp    fp    vss   sky130_fd_pr__nfet_01v8_lvt w=48  l=0.75 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
+XFP   fp    vdd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=64  l=0.5  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9
+XLP   outn  outn  mp    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XKP   mp    outn  lp    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XHP   lp    vss   vdd   vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XAN   outp  hn    fn    vss   sky130_fd_pr__nfet_01v8_lvt w=48  l=0.75 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
+XFN   fn    vdd   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=64  l=0.5  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9
+XLN   outp  outp  mn    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XKN   mn    outp  ln    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XHN   ln    vss   vdd   vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 
 .ends sampler
