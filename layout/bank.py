@@ -61,8 +61,8 @@ PAD_TOP    = 10.535
 PAD_BOTTOM = 1.465
 
 # local met1 lines between the buses, local y of their centres
-LINE_MID  = 5.75
-LINE_HEAD = 6.75
+LINE_MID   = 5.75
+LINE_UPPER = 6.75
 
 # column tracks on met2, local x of their centres
 TRACK_PI    = 2.05
@@ -258,54 +258,55 @@ def inverter(d, write):
         li_strip(d, source, 9.5, PAD_TOP + 0.165)
         li_to_met1(d, source, PAD_TOP)
 
-    # inverter NMOS, two 6 um fingers on one drain, drain on the read node
-    (foot_a, drain, foot_b), gates = mos(d, X_N, 4.0, 6.0, 0.75, fingers=2)
+    # inverter NMOS, two 6 um fingers with their sources on vss
+    (source_a, foot, source_b), gates = mos(d, X_N, 4.0, 6.0, 0.75, fingers=2)
     for g0, g1 in gates:
         d.box(POLY, g0, 10.0, g1, PAD_TOP)
     d.box(POLY, gates[0][0], PAD_TOP - 0.185, gates[1][1], PAD_TOP + 0.185)
-    gate_pad(d, drain, PAD_TOP)
-    li_strip(d, drain, y_out - 0.15, 4.3)
-    li_to_met1(d, drain, y_out)
+    gate_pad(d, foot, PAD_TOP)
+    for x in (source_a, source_b):
+        li_strip(d, x, y_vss - 0.15, 4.3)
+        li_to_met1(d, x, y_vss)
+    gate_n = foot
 
-    # footer, two 8 um fingers on one drain
-    (source_a, foot, source_b), gates = mos(d, X_FOOT, 2.0, 8.0, 0.5, fingers=2)
+    # footer, two 8 um fingers on one drain, drain on the read node
+    (foot_a, drain, foot_b), gates = mos(d, X_FOOT, 2.0, 8.0, 0.5, fingers=2)
     for g0, g1 in gates:
         d.box(POLY, g0, PAD_BOTTOM, g1, 2.0)
     d.box(POLY, gates[0][0], PAD_BOTTOM - 0.185, gates[1][1], PAD_BOTTOM + 0.185)
     gate_pad(d, TRACK_PO, PAD_BOTTOM)
-    li_to_met1(d, source_a, y_vss)
-    li_to_met1(d, source_b, y_vss)
-    for x in (foot_a, foot_b, foot):
+    li_to_met1(d, drain, y_out)
+    for x in (foot, foot_a, foot_b):
         li_to_met1(d, x, LINE_MID)
-    d.box(MET1, foot_a - 0.115, LINE_MID - 0.15, foot + 0.115, LINE_MID + 0.15)
+    d.box(MET1, foot - 0.115, LINE_MID - 0.15, foot_b + 0.115, LINE_MID + 0.15)
 
-    # PMOS stack and header in one diffusion of twelve 8 um fingers. Strips
-    # run out, mid, head, vdd, head, mid, out and back again, so the PMOS
-    # (out to mid), the stack's second device (mid to head) and the header
-    # (head to vdd) each get four fingers.
+    # Header and PMOS stack in one diffusion of twelve 8 um fingers. Strips
+    # run out, mid, upper, vdd, upper, mid, out and back again, so the
+    # header (out to mid), the PMOS (mid to upper) and the stack's second
+    # device (upper to vdd) each get four fingers.
     strips, gates = mos(d, X_P, 2.0, 8.0, 0.15, fingers=12)
-    nets = ["out", "mid", "head", "vdd", "head", "mid", "out",
-            "mid", "head", "vdd", "head", "mid", "out"]
-    header = [2, 3, 8, 9]
+    nets = ["out", "mid", "upper", "vdd", "upper", "mid", "out",
+            "mid", "upper", "vdd", "upper", "mid", "out"]
+    header = [0, 5, 6, 11]
     for k, (g0, g1) in enumerate(gates):
         if k in header:
             d.box(POLY, g0, PAD_BOTTOM, g1, 2.0)
         else:
             d.box(POLY, g0, 10.0, g1, PAD_TOP)
-    d.box(POLY, gates[0][0], PAD_TOP - 0.185, gates[-1][1], PAD_TOP + 0.185)
+    d.box(POLY, gates[1][0], PAD_TOP - 0.185, gates[-2][1], PAD_TOP + 0.185)
     d.box(POLY, gates[header[0]][0], PAD_BOTTOM - 0.185,
           gates[header[-1]][1], PAD_BOTTOM + 0.185)
     gate_pad(d, strips[6], PAD_TOP)
     gate_pad(d, TRACK_POB, PAD_BOTTOM)
-    rows = {"out": y_out, "vdd": y_vdd, "mid": LINE_MID, "head": LINE_HEAD}
+    rows = {"out": y_out, "vdd": y_vdd, "mid": LINE_MID, "upper": LINE_UPPER}
     for x, net in zip(strips, nets):
         li_to_met1(d, x, rows[net])
-    for net, y in (("mid", LINE_MID), ("head", LINE_HEAD)):
+    for net, y in (("mid", LINE_MID), ("upper", LINE_UPPER)):
         xs = [x for x, name in zip(strips, nets) if name == net]
         d.box(MET1, xs[0] - 0.115, y - 0.15, xs[-1] + 0.115, y + 0.15)
 
     # gate wire of N and P, from the write switch source
-    left = (2.5 if write else drain) - 0.145
+    left = (2.5 if write else gate_n) - 0.145
     d.box(MET1, left, PAD_TOP - 0.16, strips[6] + 0.13, PAD_TOP + 0.16)
 
 

@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 WIDTH  = 1600
-HEIGHT = 420
+HEIGHT = 300
 
 # layers shown, the rest are hidden
 SHOWN = {
