@@ -29,28 +29,30 @@ XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 * stage-1 split inverters
 * ------------------------------------------------------------------
 
-* Each side is a stage-2 inverter at four times its width, split at the
+* Each side is a stage-2 inverter at 4.5 times its width, split at the
 * output: the NMOS and its footer drive, the PMOS stack and its header are
 * a diode load, with both switches on the output side as in the bank. With
 * the input at V_M the pair sits where the vref replica does, so the
-* output rests at V_M and the current is four times the
-* replica's trip current, set by vref rather than by ibias. Gain is
-* -gm_n/gm_p, near -1 in weak and strong inversion alike. Output polarity
-* is inverted: hp drives outn.
-* Four times, because at ss_cold the stage is in weak inversion and sinks
-* no more than its own current into the write cap: at twice the width a
-* 0.2 V step left 0.25 % at the close of the 12.5 ns window.
+* output rests at V_M and the current is 4.5 times the replica's trip
+* current, set by vref rather than by ibias. Gain is -gm_n/gm_p, near -1
+* in weak and strong inversion alike. Output polarity is inverted: hp
+* drives outn.
+* Four and a half times, because at ss_cold the stage is in weak
+* inversion and sinks no more than its own current into the write cap,
+* whose inverter gate now adds to it. At four times the write residue at
+* ss_cold was 0.100 % (front-end bench, extracted bank), at five times
+* 0.068 %, and five times would bring the tap near its 50 mW.
 * The diode's VT sets most of the stage's offset, so it is the stage-2
-* PMOS stack scaled up (two 128/0.15 in series), not one short device.
-XAP   fp    hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=48  l=0.75 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
-XFP   outn  vdd   fp    vss   sky130_fd_pr__nfet_01v8_lvt w=64  l=0.5  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9
-XLP   mp    outn  lp    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-XKP   lp    outn  vdd   vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-XHP   outn  vss   mp    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-XAN   fn    hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=48  l=0.75 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
-XFN   outp  vdd   fn    vss   sky130_fd_pr__nfet_01v8_lvt w=64  l=0.5  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9
-XLN   mn    outp  ln    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-XKN   ln    outp  vdd   vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-XHN   outp  vss   mn    vdd   sky130_fd_pr__pfet_01v8     w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+* PMOS stack scaled up (two 144/0.15 in series), not one short device.
+XAP   fp    hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=54  l=0.75 nf=9  ad=8.7   as=8.7   pd=62.9   ps=62.9
+XFP   outn  vdd   fp    vss   sky130_fd_pr__nfet_01v8_lvt w=72  l=0.5  nf=9  ad=11.6  as=11.6  pd=82.9   ps=82.9
+XLP   mp    outn  lp    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XKP   lp    outn  vdd   vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XHP   outn  vss   mp    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XAN   fn    hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=54  l=0.75 nf=9  ad=8.7   as=8.7   pd=62.9   ps=62.9
+XFN   outp  vdd   fn    vss   sky130_fd_pr__nfet_01v8_lvt w=72  l=0.5  nf=9  ad=11.6  as=11.6  pd=82.9   ps=82.9
+XLN   mn    outp  ln    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XKN   ln    outp  vdd   vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XHN   outp  vss   mn    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
 
 .ends sampler
