@@ -6,27 +6,34 @@ Drawn stage-2 bank
 
 The bank of one path is drawn with plain klayout.db shapes on the kit's
 layers, and `make layout` writes it to build/gds/bank.gds. It is one flat
-cell of 131.3 um by 27.2 um (3571 um2) in two rows of eleven 12 um columns.
-The positive side is the upper row and the negative side the lower one, a
-mirror image about the array's axis, so cap y of both sides sits in the same
-column and a gradient along the rows moves both alike. Each row holds a
-dummy, caps 0 to 7, the read-node cap with its self-biased load, and a
-second dummy.
+cell of 202.8 um by 27.2 um (5516 um2) in two rows of eleven 18.5 um
+columns. The positive side is the upper row and the negative side the lower
+one, a mirror image about the array's axis, so cap y of both sides sits in
+the same column and a gradient along the rows moves both alike. Each row
+holds a dummy, caps 0 to 7, the read-node cap with its self-biased load, and
+a second dummy.
 
-Every write switch and its cap's inverter (NMOS, footer, PMOS and header)
-sit under that cap's own MIM, and each load sits under its read-node MIM.
-The 16 um header does not fit under the 11 um MIM in one finger, so it is
-drawn as two 8 um fingers on a shared drain, which LVS merges. The bottom
-plates of a row are one met3 sheet on vss. Each top plate is taken through
-met4 to a met3 island in the channel between the rows, 1.3 um clear of the
-plates, and down to met2. The dummies have both plates on the sheet.
+Each column holds, from left to right, a substrate tap, the write switch,
+the inverter's NMOS (two 6 um fingers, sources on vss), its footer (two
+8 um fingers on one drain, which is the read node), and one PMOS diffusion
+of twelve 8 um fingers, then a well tap. The PMOS diffusion carries the
+header and the stack's two devices. Its strips run out, mid, upper, vdd,
+upper, mid, out and back again, so each of the three devices gets four
+fingers, and the mid and upper strips are joined by two short met1 lines.
+The stack's gates are joined above the diffusion and the header's below
+it. The 11 um MIM is centred in its column and covers the NMOS devices and
+most of the PMOS diffusion. The bottom plates of a row are one met3 sheet
+on vss. Each top plate is taken through met4 to a met3 island in the
+channel between the rows, 1.3 um clear of the plates, and down to met2.
+The dummies have both plates on the sheet.
 
 The layers carry the nets below.
 
 ====== =============================================================
 Layer  Nets
 ====== =============================================================
-met1   row buses (vss, read node, vdd, write input), gate wires
+met1   row buses (vss, read node, vdd, write input), gate wires, the
+       line between NMOS and footer, the PMOS mid and upper lines
 met2   enables pi, po and pob through both rows, plate drops, supply
        straps between the rows in the dummy columns
 met3   bottom-plate sheets on vss, plate islands
@@ -41,15 +48,15 @@ full rules on its own. The ports are labelled on met1 (row buses) and met2
 -----------
 
 The results of `signoff run` on the bank's own configuration are given
-below. The run took 37 s and 1.6 CPU-minutes.
+below. The run took 1 min 58 s and 5.5 CPU-minutes.
 
 =================================== ===================================
 Check                               Result
 =================================== ===================================
 DRC, KLayout deck on one thread     0 errors
 DRC, Magic full rules               0 errors
-LVS                                 106 devices and 32 ports match
-Wiring capacitance, Magic           504.7 fF
+LVS                                 124 devices and 32 ports match
+Wiring capacitance, Magic           884.7 fF
 Fault, write switch off its plate   caught by LVS
 =================================== ===================================
 
@@ -58,44 +65,27 @@ V_M into caps 0 to 7 and reads each back eight frames later through the
 load, with the read nodes loaded by a stage-3 input. The error is outn less
 outp against the written differential, after a common gain fitted through
 the origin, so offsets stay in it. Its limit of 0.5 mV is a quarter of the
-2.0 mV cap offset allocation of the offset-tone budget. The figures per
-corner are listed below.
+2.0 mV cap offset allocation of the offset-tone budget. The figures of the
+extracted bank per corner are listed below. The same deck on the schematic
+gave 0.003 mV and a gain of -1.062 at tt.
 
-======= ========== =============== ===========
-Corner  Netlist    Read error (mV) Fitted gain
-======= ========== =============== ===========
-tt      schematic  0.022           -0.872
-tt      extracted  0.064           -0.866
-ss_cold schematic  0.024           -0.898
-ss_cold extracted  0.058           -0.893
-ff_hot  schematic  0.018           -0.822
-ff_hot  extracted  0.074           -0.817
-======= ========== =============== ===========
+======= =============== ===========
+Corner  Read error (mV) Fitted gain
+======= =============== ===========
+tt      0.074           -1.059
+ss_cold 0.272           -1.020
+ff_hot  0.078           -0.987
+======= =============== ===========
 
 3. Read gain
 ------------
 
-The bank's read gain is 0.82 to 0.90 in magnitude (-1.7 to -0.9 dB) in
-the schematic as well as after extraction, against the 0 dB of the plan's
-gain table. The wiring costs only 0.06 dB at tt. The loss is the inverter's
-finite output resistance against the load's 1/gm, and it belongs with the
-gain chain, not with the layout.
-
-4. Tap with the extracted bank
-------------------------------
-
-The tap bench was run at tt twice on the same netlists, once with every
-block as schematic and once with the eight banks as the Magic extraction
-(capacitance only). The schematic run no longer carries the bank's 30 fF
-wire-load estimates, which the drawn layout replaces. The results are given
-below.
-
-=================== ========= =========
-Figure              Schematic Extracted
-=================== ========= =========
-Burst error (dB)    -34.97    -34.74
-Delay error (ps)    4.16      3.74
-Latency (ns)        1.886     1.886
-Gain at f0 (dB)     +1.92     +1.79
-CPU time (min)      17.1      19.7
-=================== ========= =========
+The bank's read gain is 0.99 to 1.06 in magnitude (-0.1 to +0.5 dB) after
+extraction, close to the 0 dB of the plan's gain table. Before the
+inverters were enlarged it was 0.82 to 0.90. Two things raised it. The
+longer NMOS and the PMOS stack raise the inverter's output resistance
+against the load's 1/gm: the mismatch bench's operating points at tt give
+0.93 on the schematic, against 0.86 before. And with the footer and header
+on the output side, an idle inverter keeps its channels on at a rail, so
+the gate charge moved at the start of a read now adds to the read step
+rather than taking from it.
