@@ -89,3 +89,26 @@ against the load's 1/gm: the mismatch bench's operating points at tt give
 on the output side, an idle inverter keeps its channels on at a rail, so
 the gate charge moved at the start of a read now adds to the read step
 rather than taking from it.
+
+4. Tap with the extracted bank
+------------------------------
+
+The tap bench was run at tt with the eight banks as the Magic extraction
+(capacitance only) and every other block as schematic. The table below
+compares the run before the inverters were enlarged with the run of the
+present circuit (stage 1 at 4.5 times the inverter). The tap bench was not
+run at ss_cold or ff_hot.
+
+=================== ========== ==========
+Figure              Before     Present
+=================== ========== ==========
+Burst error (dB)    -34.74     -34.27
+Delay error (ps)    3.74       8.25
+Latency (ns)        1.886      1.936
+Gain at f0 (dB)     +1.79      +4.01
+=================== ========== ==========
+
+Fitted one burst at a time, codes 8, 4 and 1 gave -33.8, -34.3 and
+-34.7 dB. The gain rose by 2.2 dB, most of it in the bank's read gain
+(-1.25 dB before, +0.50 dB now, extracted at tt). The present run took
+26.5 minutes on a shared machine.

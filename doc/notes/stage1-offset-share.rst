@@ -48,9 +48,10 @@ halves of stage 1. Its NMOS gate already loads the 250 fF hold cap (the
 track time constant at ss_cold rose from 57 ps to 74 ps at four times and
 80 ps at five times), and the PMOS area can only grow with its width, so
 its current would rise by half again, which the 50 mW limit at tt cannot
-take (POWER). The remaining step needs an offset cancellation in stage 1,
-for example storing the diode's level on a cap while the path is idle,
-which has not been designed.
+take, since the tap already draws 45.5 mW there with stage 1 at 4.5
+times (hold testbench). The remaining step needs an offset cancellation
+in stage 1, for example storing the diode's level on a cap while the path
+is idle, which has not been designed.
 
 Note that the figures at ss_cold are low for a reason of the bench. The
 bench fits stage 1 to the held levels of two frames, and at ss_cold the

@@ -34,5 +34,6 @@ Stage 1      Write residue (%) Track tau (ps)    Held Id (uA)
 5 times      0.0678            80.4              87.6
 ============ ================= ================= ==================
 
-Five times was not taken, because it would bring the tap's power at tt
-close to its 50 mW limit.
+Five times was not taken. The hold testbench gave a power of 45.5 mW at
+tt with stage 1 at 4.5 times, and five times would add about 2.8 mW by
+its current, close to the 50 mW limit.
