@@ -164,7 +164,7 @@ def test_phase_fall_times():
 @pytest.mark.parametrize("path", [0, 6])
 def test_a_skew_of_ten_picoseconds(path):
     falls = [[mismatch.phase_fall(x, frame) + 150e-12 + (10e-12 if x == path else 0)
-              for frame in range(2)] for x in range(8)]
+              for frame in mismatch.SAMPLED] for x in range(8)]
     instants = mismatch.skews(falls)
     assert instants[path] == pytest.approx(160e-12, abs=1e-18)
     stage1, caps, stage3, _ = flat()
@@ -176,7 +176,8 @@ def test_a_skew_of_ten_picoseconds(path):
 
 
 def test_late_edge_is_positive():
-    falls = [[mismatch.phase_fall(x, frame) for frame in range(2)] for x in range(8)]
+    falls = [[mismatch.phase_fall(x, frame) for frame in mismatch.SAMPLED]
+             for x in range(8)]
     falls[0] = [time - 10e-12 for time in falls[0]]
     stage1, caps, stage3, _ = flat()
     figures, _ = reduced(2.0, stage1, caps, stage3, mismatch.skews(falls))
@@ -201,7 +202,9 @@ def test_read_windows_follow_the_latches():
             start = mismatch.slot_start(path, read)
             assert (start / mismatch.SLOT) % 8 == pytest.approx((path + 1) % 8)
             assert start + mismatch.SETTLED[1] <= mismatch.STOP
-            assert mismatch.phase_fall(path, read) + mismatch.HELD[1] <= mismatch.STOP
+        for frame in mismatch.SAMPLED:
+            assert mismatch.phase_fall(path, frame) + mismatch.HELD[1] <= mismatch.STOP
+            assert frame > 0
         assert mismatch.read_start(path, 1) - mismatch.read_start(path, 0) == \
             pytest.approx(mismatch.FRAME)
 
@@ -258,7 +261,7 @@ def transient_log(stage1, stage3, falls):
 def test_read_transient_recovers_each_stage():
     stage1 = [Line(1.1 + 0.01 * x, 1e-3 * (x - 4)) for x in range(8)]
     stage3 = [Line(-0.9 - 0.01 * x, -2e-3 * x) for x in range(8)]
-    falls = [[mismatch.phase_fall(x, f) + 1e-12 * x for f in range(2)]
+    falls = [[mismatch.phase_fall(x, f) + 1e-12 * x for f in mismatch.SAMPLED]
              for x in range(8)]
     got1, got3, got_falls = mismatch.read_transient(
         spice.values(transient_log(stage1, stage3, falls)))

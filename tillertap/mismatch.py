@@ -18,7 +18,8 @@ from tillertap.spice import SpiceError
 
 PATHS      = range(8)
 CAPS       = range(8)
-FRAMES     = range(2)
+FRAMES     = range(2)             # stage-3 reads
+SAMPLED    = range(1, 3)          # stage-1 frames, after a lead-in frame
 SLOT       = 2.5e-9
 FRAME      = 20e-9
 HIGH       = 2.35e-9             # phase flat top
@@ -28,13 +29,13 @@ SOURCE_CM  = 0.9                 # input common mode of the buffer run
 STAGE1     = (0.08, -0.08)       # source EMF, differential, frames 0 and 1
 CAP_LEVEL  = (-0.04, 0.04)       # source EMF of the stage-2 operating points
 STAGE3     = 0.02                # read node, differential
-STEP_AT    = 20.6e-9             # input step between the two frames
+STEP_AT    = 40.6e-9             # input step between the sampled frames
 READ_R     = 1e3                 # source resistance on each read node
 READ_EDGE  = 200e-12
 READ_LAG   = 600e-12             # read-node step after its WW_x edge
 HELD       = (1.5e-9, 2.3e-9)    # stage-1 window after the phase falls
 SETTLED    = (1.6e-9, 2.4e-9)    # stage-3 window after its slot starts
-STOP       = 45.2e-9
+STOP       = 62.5e-9
 TIME_STEP  = 100e-12
 BANK_INPUT = 50e-15              # row wire and eight open write switches
 TIMEOUT    = 300                 # seconds per ngspice run
@@ -172,7 +173,7 @@ def skews(falls):
         if not times:
             raise SpiceError(f"path {path}: no sampling edge")
         late = [time - phase_fall(path, frame)
-                for frame, time in enumerate(times)]
+                for frame, time in zip(SAMPLED, times)]
         instants.append(mean(late))
     return instants
 
@@ -539,15 +540,18 @@ def transient_circuit(deck, vdd):
                 "let summed = v(sump) - v(sumn)"]
     for path in PATHS:
         control.append(f"let held{path} = v(s1p{path}) - v(s1n{path})")
-        for frame in FRAMES:
-            sample = phase_fall(path, frame)
+        # The first frame after the operating point left stage 1 far from
+        # its level at ss_cold (0.54 V held for 80 mV), so stage 1 is
+        # sampled after a lead-in frame.
+        for frame, sampled in zip(FRAMES, SAMPLED):
+            sample = phase_fall(path, sampled)
             slot = slot_start(path, frame)
             # ngspice prints its own line for each measure, so the
             # figures are echoed under names of their own
             suffix = f"{path}_{frame}"
             control += [
                 f"meas tran m_fall_{suffix} when v(sck{path})={vdd / 2:.4f} "
-                f"fall={frame + 1}",
+                f"fall={sampled + 1}",
                 f"meas tran m_held_{suffix} avg held{path} "
                 f"from={sample + HELD[0]:.5g} to={sample + HELD[1]:.5g}",
                 f"meas tran m_sum_{suffix} avg summed "
