@@ -95,12 +95,14 @@ name = "stability"
 deck = "benches/stability.sp"
 
 [[bench]]
-name = "frontend"
-deck = "benches/frontend.sp"
+name    = "frontend"
+deck    = "benches/frontend.sp"
+minutes = 30
 
 [[bench]]
-name = "backend"
-deck = "benches/backend.sp"
+name    = "backend"
+deck    = "benches/backend.sp"
+minutes = 30
 
 [[spec]]
 name   = "gate_margin"
