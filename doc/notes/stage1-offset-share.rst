@@ -53,8 +53,7 @@ times (hold testbench). The remaining step needs an offset cancellation
 in stage 1, for example storing the diode's level on a cap while the path
 is idle, which has not been designed.
 
-Note that the figures at ss_cold are low for a reason of the bench. The
-bench fits stage 1 to the held levels of two frames, and at ss_cold the
-first frame's held level is still far from settled (0.56 V for an 80 mV
-input), so the fitted stage-1 gain is about 4 rather than 1 and every
-offset referred through it is divided by that.
+The ss_cold figures above were made before the mismatch bench sampled
+stage 1 after a lead-in frame (note "Stage 1 sampled in the first frame of
+the mismatch transient"), so they are void. The whole path after the fix
+is given in the note "Path mismatch attempts".
