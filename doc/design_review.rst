@@ -6,15 +6,15 @@ calculation, and a second reading of the plan and the specification added one
 more case (R0 to R11). The first whole circuit was then read as netlists and
 as the figures of one whole sign-off run (R12 to R15). The change that
 followed, stage levels defined per stage and the AC-coupled stage 3, was
-reviewed from the specification, the plan and the changed netlists alone,
-by hand calculation and by small simulations of the changed blocks at
-ss_cold, ff_hot and their operating points at the crossed corners (R16 to
-R21). The stage-3 auto-zero that answered R16 and R17 was reviewed in the
-same way, from the specification, the plan and the changed recombiner and
-clock netlists, with small simulations on stand-in loads at tt, ss_cold,
-ff_hot and two crossed corners (R22 to R24). Each finding is kept below with its failing case, its severity, the
-fix taken, and the bench or run that shows it. No limit of the
-specification was eased for any of them.
+reviewed from the specification, the plan and the changed netlists alone, by
+hand calculation and by small simulations of the changed blocks at ss_cold,
+ff_hot and their operating points at the crossed corners (R16 to R21). The
+stage-3 auto-zero that answered R16 and R17 was reviewed in the same way, from
+the specification, the plan and the changed recombiner and clock netlists,
+with small simulations on stand-in loads at tt, ss_cold, ff_hot and two
+crossed corners (R22 to R24). Each finding is kept below with its failing
+case, its severity, the fix taken, and the bench or run that shows it. No
+limit of the specification was eased for any of them.
 
 1. Findings
 -----------
@@ -244,9 +244,9 @@ pending is on ``signoff/pending`` with its reason.
 ------------------------------
 
 The table gives what the covering benches showed in the whole run of
-``.ci/run`` on commit a3f60a5, on the schematic with the extracted bank, at
+``.ci/run`` on commit 2bd1f47, on the schematic with the extracted bank, at
 tt, ss_cold and ff_hot, and in the runs named where they were made outside
-CI.
+CI. The crossed corners were run by ``make crossed`` on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -255,66 +255,76 @@ CI.
    * - ID
      - Outcome
    * - R0
-     - The tap delays codes 8, 4 and 1 by 161.884, 81.884 and 21.889 ns at
-       tt with a burst error of -34.6 dB. The sequencer bench finds no
+     - The tap delays codes 8, 4 and 1 by 161.949, 81.950 and 21.962 ns at
+       tt with a burst error of -34.2 dB. The sequencer bench finds no
        failure.
    * - R1
-     - The coupled gates sit at least 0.20 V from either rail at the three
-       corners. At three crossed corners with 1.62 V or a fast NMOS they
-       come within 0.123 to 0.146 V of vdd (on the pending list).
+     - The coupled gates sit at least 0.31 V from either rail at the three
+       corners and at least 0.23 V at the eight crossed corners, with the
+       pull-ups in isolated p-wells.
    * - R2
-     - Closed by R12 and R13. The write residue is 0.010, 0.079 and 0.015 %
+     - Closed by R12 and R13. The write residue is 0.0001, 0.068 and 0.0002 %
        at tt, ss_cold and ff_hot, and the tap's burst error at ss_cold is
-       -31.8 dB.
+       -29.4 dB.
    * - R5
-     - Start-up settles in 560, 688 and 472 ns. The band gains are flat
-       within 1.61 dB at every corner with the fast-settle paths in place.
+     - Start-up settles in 694, 668 and 617 ns, and within 1000 ns at seven
+       of the eight crossed corners (1030 ns at ff, 105 C, 1.98 V with res
+       and cap high, on the pending list). The band gains are flat within
+       1.51 dB at every corner.
    * - R6
-     - The slot average is within 0.80, 0.32 and 0.75 % of the static value.
-       At six of eight crossed corners it is 1.3 to 4.5 % off (on the
-       pending list).
+     - The slot average is within 0.51, 0.78 and 0.31 % of the static value,
+       and within 1 % at seven of the eight crossed corners (1.36 % at ss,
+       -40 C, 1.98 V, on the pending list).
    * - R8
-     - The output common mode is 0.848, 0.810 and 0.874 V, and the CMFB loop
-       has at least 103 degrees of phase margin. It leaves 0.8 to 1.0 V at
-       four crossed corners: 0.769 V at fs and sf, -40 C, 1.62 V, and 0.662
-       and 1.034 V where the resistors sit at the other extreme from the
-       process (on the pending list).
+     - The output common mode is 0.896, 0.891 and 0.907 V, and 0.844 to
+       0.946 V at the eight crossed corners, with the CMFB reference taken
+       from an NMOS diode. The CMFB loop has at least 94 degrees of phase
+       margin.
    * - R9
-     - The track time constant is 68, 57 and 80 ps.
+     - The track time constant is 97, 78 and 124 ps, with the enlarged
+       stage-1 NMOS on the hold node.
    * - R11
      - The load offset left at the stage-3 gates after the auto-zero has a
-       sigma of 0.046 mV over ten seeds at tt, against 3.6 mV without it and
-       a 0.4 mV share.
+       sigma of 0.068 mV over ten seeds at tt, against a 0.4 mV share.
    * - R12
-     - The tap works at every corner: burst error -34.6, -31.8 and -33.5 dB,
-       delay error 3.5, 9.2 and 3.2 ps, stage-1 level +0.027, +0.069 and
-       +0.031 V against V_M. The block benches at the eight crossed corners
-       keep the stage-1 level within +0.084 V and the write residue within
-       0.040 %.
+     - The tap works at every corner: burst error -34.2, -29.4 and -33.5 dB,
+       delay error 8.5, 19.9 and 5.1 ps, stage-1 level +0.008, +0.032 and
+       +0.007 V against V_M.
    * - R13
-     - The stage-1 current while holding is 354, 34 and 819 uA per side;
-       power at tt is 26.8 mW.
+     - The stage-1 current while holding is 864, 84 and 2201 uA per side;
+       power at tt is 47.4 mW.
    * - R14
      - The switch stays at 30 um. The mismatch bench shows the stage-1
        buffer, not the switch, setting the path offset.
    * - R16
-     - The case holds: path offset sigma 6.02, 2.31 and 6.19 mV at the
-       input against 1.0 mV, ten seeds a corner.
+     - The path offset sigma fell from 6.02 and 6.19 mV at tt and ff_hot to
+       1.41, 1.18 and 1.48 mV at the three corners, still above 1.0 mV (on
+       the pending list, two attempts recorded).
    * - R17
-     - The case holds: path gain sigma 1.53, 4.48 and 1.35 % against 0.7 %.
+     - The path gain sigma is 0.54, 1.15 and 0.45 %: met at tt and ff_hot,
+       missed at ss_cold (on the pending list).
    * - R18
-     - The noise estimate at 105 C is 0.458, 0.389 and 0.516 mV, within the
-       1.0 mV limit at each corner's process and supply.
+     - The noise estimate at 105 C is 0.363, 0.305 and 0.416 mV, within the
+       1.0 mV limit at each corner's process and supply, with the reset term
+       of R23 in it. The tap gain spans +0.6 to +7.3 dB over the corners.
    * - R19
      - On a copy of the back-end testbench at ss_cold with every gate side
-       at 0 V, vb3 reached 0.27 V after 160 ns with the 20 uA replica, 0.61 V
-       with 50 uA and 0.78 V with 100 uA, against 0.80 V when settled. The
-       note "Stage-3 bias after the first resets" gives the runs.
+       at 0 V, every gate was within 15 mV of its level 12.5 ns after its
+       path's first reset (note "Stage-3 pair inside the auto-zero").
    * - R20
-     - Power at tt is 26.8 mW against 50 mW.
+     - Power at tt is 47.4 mW against 50 mW, most of it in stage 1 at 4.5
+       times the enlarged stage-2 inverter.
    * - R21
      - The slot error at ff_hot fell from 0.91 to 0.75 % with the gate wire
        estimate and the plate order in place, on the back-end testbench.
+   * - R22
+     - The case holds: the path offset above is about 1.0 mV of stage 1 and
+       0.7 mV of the stage-3 sources at the input.
+   * - R23
+     - The noise bench's reset term is 181 uV at the gates and 202 uV at the
+       input at tt and 105 C (noise bench run outside CI).
+   * - R24
+     - Power at tt is 47.4 mW against 50 mW.
 
 3. Checks that found nothing
 ----------------------------
