@@ -26,7 +26,7 @@ read nodes from a higher impedance than the bank does.
 3. State
 --------
 
-Open. The stage-3 pair is being placed inside the auto-zero in a separate
-change, which alters the handover this row measures, so the row is to be
-run again on that circuit. Raising V_M back would need a wider PMOS stack
-in the whole family, which costs stage-1 gain and power.
+Closed by the stage-3 auto-zero: with both changes in place the back-end
+testbench gives 0.51, 0.78 and 0.31 % at tt, ss_cold and ff_hot in the
+whole run of commit 2bd1f47. The read-node source of the bench still stands
+for the earlier bank, as the list of open items says.
