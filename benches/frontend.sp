@@ -68,7 +68,7 @@ xclk
 * samplers and banks
 * ------------------------------------------------------------------
 
-* Cap 0 of every path is selected for write and read and the other
+* Cap 0 of path 0 is selected for write and read and the other
 * caps stay idle. The windows from the clocks do the gating.
 
 * path 0
@@ -89,131 +89,68 @@ xb0
 + pob0_0 pob0_1 pob0_2 pob0_3 pob0_4 pob0_5 pob0_6 pob0_7
 + rdp0 rdn0 rdp0 rdn0 vsup 0 bank
 
+* Paths 1 to 7 carry their samplers, so the input buffer and the clocks
+* see the whole load, but their banks are stood in for by the row wire
+* and eight open write switches on each stage-1 output, and their drives
+* by the gates and wire on WW_x and WR_x. The figures of the bank are
+* taken on path 0.
+
 * path 1
 xs1   bp bn sck1 s1p1 s1n1 vsup 0 sampler
 cws1  sck1 0 20f
-xd1
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww1 wr1
-+ pi1_0 pi1_1 pi1_2 pi1_3 pi1_4 pi1_5 pi1_6 pi1_7
-+ po1_0 po1_1 po1_2 po1_3 po1_4 po1_5 po1_6 po1_7
-+ pob1_0 pob1_1 pob1_2 pob1_3 pob1_4 pob1_5 pob1_6 pob1_7
-+ vsup 0 bank_drive
-xb1
-+ s1p1 s1n1
-+ pi1_0 pi1_1 pi1_2 pi1_3 pi1_4 pi1_5 pi1_6 pi1_7
-+ po1_0 po1_1 po1_2 po1_3 po1_4 po1_5 po1_6 po1_7
-+ pob1_0 pob1_1 pob1_2 pob1_3 pob1_4 pob1_5 pob1_6 pob1_7
-+ rdp1 rdn1 rdp1 rdn1 vsup 0 bank
+cl1p1 s1p1 0 50f
+cl1n1 s1n1 0 50f
+cww1  ww1  0 50f
+cwr1  wr1  0 80f
 
 * path 2
 xs2   bp bn sck2 s1p2 s1n2 vsup 0 sampler
 cws2  sck2 0 20f
-xd2
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww2 wr2
-+ pi2_0 pi2_1 pi2_2 pi2_3 pi2_4 pi2_5 pi2_6 pi2_7
-+ po2_0 po2_1 po2_2 po2_3 po2_4 po2_5 po2_6 po2_7
-+ pob2_0 pob2_1 pob2_2 pob2_3 pob2_4 pob2_5 pob2_6 pob2_7
-+ vsup 0 bank_drive
-xb2
-+ s1p2 s1n2
-+ pi2_0 pi2_1 pi2_2 pi2_3 pi2_4 pi2_5 pi2_6 pi2_7
-+ po2_0 po2_1 po2_2 po2_3 po2_4 po2_5 po2_6 po2_7
-+ pob2_0 pob2_1 pob2_2 pob2_3 pob2_4 pob2_5 pob2_6 pob2_7
-+ rdp2 rdn2 rdp2 rdn2 vsup 0 bank
+cl1p2 s1p2 0 50f
+cl1n2 s1n2 0 50f
+cww2  ww2  0 50f
+cwr2  wr2  0 80f
 
 * path 3
 xs3   bp bn sck3 s1p3 s1n3 vsup 0 sampler
 cws3  sck3 0 20f
-xd3
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww3 wr3
-+ pi3_0 pi3_1 pi3_2 pi3_3 pi3_4 pi3_5 pi3_6 pi3_7
-+ po3_0 po3_1 po3_2 po3_3 po3_4 po3_5 po3_6 po3_7
-+ pob3_0 pob3_1 pob3_2 pob3_3 pob3_4 pob3_5 pob3_6 pob3_7
-+ vsup 0 bank_drive
-xb3
-+ s1p3 s1n3
-+ pi3_0 pi3_1 pi3_2 pi3_3 pi3_4 pi3_5 pi3_6 pi3_7
-+ po3_0 po3_1 po3_2 po3_3 po3_4 po3_5 po3_6 po3_7
-+ pob3_0 pob3_1 pob3_2 pob3_3 pob3_4 pob3_5 pob3_6 pob3_7
-+ rdp3 rdn3 rdp3 rdn3 vsup 0 bank
+cl1p3 s1p3 0 50f
+cl1n3 s1n3 0 50f
+cww3  ww3  0 50f
+cwr3  wr3  0 80f
 
 * path 4
 xs4   bp bn sck4 s1p4 s1n4 vsup 0 sampler
 cws4  sck4 0 20f
-xd4
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww4 wr4
-+ pi4_0 pi4_1 pi4_2 pi4_3 pi4_4 pi4_5 pi4_6 pi4_7
-+ po4_0 po4_1 po4_2 po4_3 po4_4 po4_5 po4_6 po4_7
-+ pob4_0 pob4_1 pob4_2 pob4_3 pob4_4 pob4_5 pob4_6 pob4_7
-+ vsup 0 bank_drive
-xb4
-+ s1p4 s1n4
-+ pi4_0 pi4_1 pi4_2 pi4_3 pi4_4 pi4_5 pi4_6 pi4_7
-+ po4_0 po4_1 po4_2 po4_3 po4_4 po4_5 po4_6 po4_7
-+ pob4_0 pob4_1 pob4_2 pob4_3 pob4_4 pob4_5 pob4_6 pob4_7
-+ rdp4 rdn4 rdp4 rdn4 vsup 0 bank
+cl1p4 s1p4 0 50f
+cl1n4 s1n4 0 50f
+cww4  ww4  0 50f
+cwr4  wr4  0 80f
 
 * path 5
 xs5   bp bn sck5 s1p5 s1n5 vsup 0 sampler
 cws5  sck5 0 20f
-xd5
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww5 wr5
-+ pi5_0 pi5_1 pi5_2 pi5_3 pi5_4 pi5_5 pi5_6 pi5_7
-+ po5_0 po5_1 po5_2 po5_3 po5_4 po5_5 po5_6 po5_7
-+ pob5_0 pob5_1 pob5_2 pob5_3 pob5_4 pob5_5 pob5_6 pob5_7
-+ vsup 0 bank_drive
-xb5
-+ s1p5 s1n5
-+ pi5_0 pi5_1 pi5_2 pi5_3 pi5_4 pi5_5 pi5_6 pi5_7
-+ po5_0 po5_1 po5_2 po5_3 po5_4 po5_5 po5_6 po5_7
-+ pob5_0 pob5_1 pob5_2 pob5_3 pob5_4 pob5_5 pob5_6 pob5_7
-+ rdp5 rdn5 rdp5 rdn5 vsup 0 bank
+cl1p5 s1p5 0 50f
+cl1n5 s1n5 0 50f
+cww5  ww5  0 50f
+cwr5  wr5  0 80f
 
 * path 6
 xs6   bp bn sck6 s1p6 s1n6 vsup 0 sampler
 cws6  sck6 0 20f
-xd6
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww6 wr6
-+ pi6_0 pi6_1 pi6_2 pi6_3 pi6_4 pi6_5 pi6_6 pi6_7
-+ po6_0 po6_1 po6_2 po6_3 po6_4 po6_5 po6_6 po6_7
-+ pob6_0 pob6_1 pob6_2 pob6_3 pob6_4 pob6_5 pob6_6 pob6_7
-+ vsup 0 bank_drive
-xb6
-+ s1p6 s1n6
-+ pi6_0 pi6_1 pi6_2 pi6_3 pi6_4 pi6_5 pi6_6 pi6_7
-+ po6_0 po6_1 po6_2 po6_3 po6_4 po6_5 po6_6 po6_7
-+ pob6_0 pob6_1 pob6_2 pob6_3 pob6_4 pob6_5 pob6_6 pob6_7
-+ rdp6 rdn6 rdp6 rdn6 vsup 0 bank
+cl1p6 s1p6 0 50f
+cl1n6 s1n6 0 50f
+cww6  ww6  0 50f
+cwr6  wr6  0 80f
 
 * path 7
 xs7   bp bn sck7 s1p7 s1n7 vsup 0 sampler
 cws7  sck7 0 20f
-xd7
-+ vsup 0 0 0 0 0 0 0
-+ vsup 0 0 0 0 0 0 0
-+ ww7 wr7
-+ pi7_0 pi7_1 pi7_2 pi7_3 pi7_4 pi7_5 pi7_6 pi7_7
-+ po7_0 po7_1 po7_2 po7_3 po7_4 po7_5 po7_6 po7_7
-+ pob7_0 pob7_1 pob7_2 pob7_3 pob7_4 pob7_5 pob7_6 pob7_7
-+ vsup 0 bank_drive
-xb7
-+ s1p7 s1n7
-+ pi7_0 pi7_1 pi7_2 pi7_3 pi7_4 pi7_5 pi7_6 pi7_7
-+ po7_0 po7_1 po7_2 po7_3 po7_4 po7_5 po7_6 po7_7
-+ pob7_0 pob7_1 pob7_2 pob7_3 pob7_4 pob7_5 pob7_6 pob7_7
-+ rdp7 rdn7 rdp7 rdn7 vsup 0 bank
+cl1p7 s1p7 0 50f
+cl1n7 s1n7 0 50f
+cww7  ww7  0 50f
+cwr7  wr7  0 80f
+
 * ------------------------------------------------------------------
 * starting state
 * ------------------------------------------------------------------
@@ -223,13 +160,6 @@ xb7
 * with no input, and the latches start as in slot 7.
 .ic v(xs0.hp)={vdd/2} v(xs0.hn)={vdd/2} v(xs1.hp)={vdd/2} v(xs1.hn)={vdd/2} v(xs2.hp)={vdd/2} v(xs2.hn)={vdd/2} v(xs3.hp)={vdd/2} v(xs3.hn)={vdd/2} v(xs4.hp)={vdd/2} v(xs4.hn)={vdd/2} v(xs5.hp)={vdd/2} v(xs5.hn)={vdd/2} v(xs6.hp)={vdd/2} v(xs6.hn)={vdd/2} v(xs7.hp)={vdd/2} v(xs7.hn)={vdd/2}
 .ic v(xb0.cp0)={vdd/2} v(xb0.cp1)={vdd/2} v(xb0.cp2)={vdd/2} v(xb0.cp3)={vdd/2} v(xb0.cp4)={vdd/2} v(xb0.cp5)={vdd/2} v(xb0.cp6)={vdd/2} v(xb0.cp7)={vdd/2} v(xb0.cn0)={vdd/2} v(xb0.cn1)={vdd/2} v(xb0.cn2)={vdd/2} v(xb0.cn3)={vdd/2} v(xb0.cn4)={vdd/2} v(xb0.cn5)={vdd/2} v(xb0.cn6)={vdd/2} v(xb0.cn7)={vdd/2}
-.ic v(xb1.cp0)={vdd/2} v(xb1.cp1)={vdd/2} v(xb1.cp2)={vdd/2} v(xb1.cp3)={vdd/2} v(xb1.cp4)={vdd/2} v(xb1.cp5)={vdd/2} v(xb1.cp6)={vdd/2} v(xb1.cp7)={vdd/2} v(xb1.cn0)={vdd/2} v(xb1.cn1)={vdd/2} v(xb1.cn2)={vdd/2} v(xb1.cn3)={vdd/2} v(xb1.cn4)={vdd/2} v(xb1.cn5)={vdd/2} v(xb1.cn6)={vdd/2} v(xb1.cn7)={vdd/2}
-.ic v(xb2.cp0)={vdd/2} v(xb2.cp1)={vdd/2} v(xb2.cp2)={vdd/2} v(xb2.cp3)={vdd/2} v(xb2.cp4)={vdd/2} v(xb2.cp5)={vdd/2} v(xb2.cp6)={vdd/2} v(xb2.cp7)={vdd/2} v(xb2.cn0)={vdd/2} v(xb2.cn1)={vdd/2} v(xb2.cn2)={vdd/2} v(xb2.cn3)={vdd/2} v(xb2.cn4)={vdd/2} v(xb2.cn5)={vdd/2} v(xb2.cn6)={vdd/2} v(xb2.cn7)={vdd/2}
-.ic v(xb3.cp0)={vdd/2} v(xb3.cp1)={vdd/2} v(xb3.cp2)={vdd/2} v(xb3.cp3)={vdd/2} v(xb3.cp4)={vdd/2} v(xb3.cp5)={vdd/2} v(xb3.cp6)={vdd/2} v(xb3.cp7)={vdd/2} v(xb3.cn0)={vdd/2} v(xb3.cn1)={vdd/2} v(xb3.cn2)={vdd/2} v(xb3.cn3)={vdd/2} v(xb3.cn4)={vdd/2} v(xb3.cn5)={vdd/2} v(xb3.cn6)={vdd/2} v(xb3.cn7)={vdd/2}
-.ic v(xb4.cp0)={vdd/2} v(xb4.cp1)={vdd/2} v(xb4.cp2)={vdd/2} v(xb4.cp3)={vdd/2} v(xb4.cp4)={vdd/2} v(xb4.cp5)={vdd/2} v(xb4.cp6)={vdd/2} v(xb4.cp7)={vdd/2} v(xb4.cn0)={vdd/2} v(xb4.cn1)={vdd/2} v(xb4.cn2)={vdd/2} v(xb4.cn3)={vdd/2} v(xb4.cn4)={vdd/2} v(xb4.cn5)={vdd/2} v(xb4.cn6)={vdd/2} v(xb4.cn7)={vdd/2}
-.ic v(xb5.cp0)={vdd/2} v(xb5.cp1)={vdd/2} v(xb5.cp2)={vdd/2} v(xb5.cp3)={vdd/2} v(xb5.cp4)={vdd/2} v(xb5.cp5)={vdd/2} v(xb5.cp6)={vdd/2} v(xb5.cp7)={vdd/2} v(xb5.cn0)={vdd/2} v(xb5.cn1)={vdd/2} v(xb5.cn2)={vdd/2} v(xb5.cn3)={vdd/2} v(xb5.cn4)={vdd/2} v(xb5.cn5)={vdd/2} v(xb5.cn6)={vdd/2} v(xb5.cn7)={vdd/2}
-.ic v(xb6.cp0)={vdd/2} v(xb6.cp1)={vdd/2} v(xb6.cp2)={vdd/2} v(xb6.cp3)={vdd/2} v(xb6.cp4)={vdd/2} v(xb6.cp5)={vdd/2} v(xb6.cp6)={vdd/2} v(xb6.cp7)={vdd/2} v(xb6.cn0)={vdd/2} v(xb6.cn1)={vdd/2} v(xb6.cn2)={vdd/2} v(xb6.cn3)={vdd/2} v(xb6.cn4)={vdd/2} v(xb6.cn5)={vdd/2} v(xb6.cn6)={vdd/2} v(xb6.cn7)={vdd/2}
-.ic v(xb7.cp0)={vdd/2} v(xb7.cp1)={vdd/2} v(xb7.cp2)={vdd/2} v(xb7.cp3)={vdd/2} v(xb7.cp4)={vdd/2} v(xb7.cp5)={vdd/2} v(xb7.cp6)={vdd/2} v(xb7.cp7)={vdd/2} v(xb7.cn0)={vdd/2} v(xb7.cn1)={vdd/2} v(xb7.cn2)={vdd/2} v(xb7.cn3)={vdd/2} v(xb7.cn4)={vdd/2} v(xb7.cn5)={vdd/2} v(xb7.cn6)={vdd/2} v(xb7.cn7)={vdd/2}
 .ic v(xclk.eq0)=0 v(xclk.eqb0)={vdd} v(xclk.eq1)=0 v(xclk.eqb1)={vdd} v(xclk.eq2)=0 v(xclk.eqb2)={vdd} v(xclk.eq3)=0 v(xclk.eqb3)={vdd} v(xclk.eq4)=0 v(xclk.eqb4)={vdd} v(xclk.eq5)=0 v(xclk.eqb5)={vdd} v(xclk.eq6)={vdd} v(xclk.eqb6)=0 v(xclk.eq7)=0 v(xclk.eqb7)={vdd}
 .ic v(xclk.wq0)=0 v(xclk.wqb0)={vdd} v(xclk.wq1)={vdd} v(xclk.wqb1)=0 v(xclk.wq2)={vdd} v(xclk.wqb2)=0 v(xclk.wq3)={vdd} v(xclk.wqb3)=0 v(xclk.wq4)={vdd} v(xclk.wqb4)=0 v(xclk.wq5)={vdd} v(xclk.wqb5)=0 v(xclk.wq6)=0 v(xclk.wqb6)={vdd} v(xclk.wq7)=0 v(xclk.wqb7)={vdd}
 
@@ -309,8 +239,7 @@ alter @vph0[pulse] = [ 0 $supply 0 50p 50p 2.35n 20n ]
 
 * full-scale tone
 save v(vm) v(bp) v(bn) v(xb0.cp0) v(xb0.cn0)
-+ v(s1p0) v(s1n0) v(s1p1) v(s1n1) v(s1p2) v(s1n2) v(s1p3) v(s1n3)
-+ v(s1p4) v(s1n4) v(s1p5) v(s1n5) v(s1p6) v(s1n6) v(s1p7) v(s1n7)
++ v(s1p0) v(s1n0)
 + v(pi0_0)
 + @m.xs0.xap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs0.xan.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 50p 100n
@@ -336,26 +265,20 @@ end
 echo "buffer_swing_min_v = $&swing_min"
 echo "buffer_swing_max_v = $&swing_max"
 
-* held stage-1 common mode, every path, frames 1 to 3
-* A path holds from 0.6 ns after its phase falls until its next phase.
+* held stage-1 common mode, path 0, frames 1 to 3
+* The path holds from 0.6 ns after its phase falls until its next phase.
+let cm = (v(s1p0) + v(s1n0)) / 2
 let cm_sum = 0
-let count = 0
-let path = 0
-while path < 8
-  let cm = (v(s1p$&path) + v(s1n$&path)) / 2
-  let frame = 1
-  while frame < 4
-    let hold_start = 3e-9 + 2.5e-9 * path + 20e-9 * frame
-    let hold_end = 20e-9 + 2.5e-9 * path + 20e-9 * frame
-    meas tran cm_held avg cm from = $&hold_start to = $&hold_end
-    let cm_sum = cm_sum + cm_held
-    let count = count + 1
-    let frame = frame + 1
-  end
-  let path = path + 1
+let frame = 1
+while frame < 4
+  let hold_start = 3e-9 + 20e-9 * frame
+  let hold_end = 20e-9 + 20e-9 * frame
+  meas tran cm_held avg cm from = $&hold_start to = $&hold_end
+  let cm_sum = cm_sum + cm_held
+  let frame = frame + 1
 end
 meas tran vm_tran avg v(vm) from = 20n to = 100n
-let stage1_cm_v = cm_sum / count
+let stage1_cm_v = cm_sum / 3
 let stage1_offset_v = stage1_cm_v - vm_tran
 echo "stage1_cm_v = $&stage1_cm_v"
 echo "stage1_offset_v = $&stage1_offset_v"

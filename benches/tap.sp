@@ -1,6 +1,6 @@
-tiller-tap tap bench: f0 bursts at codes 8, 4 and 1
+tiller-tap tap bench: f0 bursts at codes 4, 8 and 1
 * ------------------------------------------------------------------
-* tap.sp: f0 bursts at codes 8, 4 and 1 through the whole tap
+* tap.sp: f0 bursts at codes 4, 8 and 1 through the whole tap
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
@@ -10,16 +10,18 @@ tiller-tap tap bench: f0 bursts at codes 8, 4 and 1
 * 200 mVpp differential f0 bursts, 30 ns raised-cosine envelope
 .param f0 = 101.5625e6
 .func burst(t, s) = { (t >= s && t <= s + 30n) ? 0.5 * (1 - cos(6.283185307 * (t - s) / 30n)) * sin(6.283185307 * f0 * (t - s)) : 0 }
-bsp   sp 0 v = 0.9 + 0.05 * (burst(time, 20n) + burst(time, 175n) + burst(time, 308n))
-bsn   sn 0 v = 0.9 - 0.05 * (burst(time, 20n) + burst(time, 175n) + burst(time, 308n))
+bsp   sp 0 v = 0.9 + 0.05 * (burst(time, 20n) + burst(time, 74n) + burst(time, 147n))
+bsn   sn 0 v = 0.9 - 0.05 * (burst(time, 20n) + burst(time, 74n) + burst(time, 147n))
 
-* Code 8 to 232 ns, 4 to 306 ns, then 1. Each burst leaves the tap at
+* The bursts at 20, 74 and 147 ns leave the tap at codes 4, 8 and 1, so
+* the three output windows follow one another with a frame between them.
+* Code 4 to 149 ns, 1 to 216 ns, then 8. Each burst leaves the tap at
 * least a frame after its code is set, so every path has taken it up.
 vrst  rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
-vc0   code0 0 pwl(0 0 306n 0 306.05n {vdd})
+vc0   code0 0 pwl(0 0 149n 0 149.05n {vdd} 216n {vdd} 216.05n 0)
 vc1   code1 0 0
-vc2   code2 0 pwl(0 0 232n 0 232.05n {vdd} 306n {vdd} 306.05n 0)
-vc3   code3 0 pwl(0 {vdd} 232n {vdd} 232.05n 0)
+vc2   code2 0 pwl(0 {vdd} 149n {vdd} 149.05n 0)
+vc3   code3 0 pwl(0 0 216n 0 216.05n {vdd})
 
 .include $ROOT/benches/fixture.inc
 
@@ -34,7 +36,7 @@ vc3   code3 0 pwl(0 {vdd} 232n {vdd} 232.05n 0)
 .control
 set num_threads=1
 save v(sp) v(sn) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(vsup)
-tran 100p 380n
+tran 100p 284n
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 let code = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3)) / v(vsup)

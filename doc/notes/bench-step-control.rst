@@ -57,3 +57,46 @@ The hold fit window was cut from two frames to one and the band window from
 40 to 32 slots, with both records shortened to match (220 to 200 ns and 135
 to 115 ns). Fitted again on the same tt records, the hold step moved from
 -0.0720 to -0.0700 dB and the band flatness from 1.548 to 1.555 dB.
+
+4. Shorter records
+------------------
+
+The tap bench now sends its bursts at 20, 74 and 147 ns, read at codes 4,
+8 and 1, so the three output windows follow one another with one frame
+between them and the record ends at 284 ns instead of 380 ns. At tt
+(schematic with the extracted bank, ``signoff sim signoff/tiller_tap.toml
+tap --corner tt``) the burst error came out at -32.9 dB, the delay error at
+7.2 ps and the gain at +4.45 dB, against -34.2 dB, 8.5 ps and +4.4 dB for the
+earlier order in the whole run of 2bd1f47. The run took 915 s with six
+other runs on the machine.
+
+The front-end bench keeps the samplers of all eight paths, so the input
+buffer and the clocks see their whole load, but only path 0 has its bank
+and its drive. The other paths carry 50 fF on each stage-1 output and
+50 fF and 80 fF on WW_x and WR_x, and the stage-1 level is taken on path 0.
+Every figure moved by under 0.6 mV, 0.001 % and 0.01 ps at tt, ss_cold and
+ff_hot, and a run takes about 90 s instead of 600 to 900 s.
+
+The mismatch bench runs its transient at trtol 14. Two samples at tt moved
+by under 0.05 % in path gain, 0.03 mV in offset and 0.7 ps in skew, and a
+sample took 67 to 72 CPU-s with six other runs on the machine.
+
+5. Tried and left out
+---------------------
+
+Device bypass (``bypass=1``) cut the device load time of a tap run by a
+quarter at tt. It moved the mismatch bench's path gains by up to 0.6 % and
+the tap's delay error from 7.2 to 12.7 ps, and at ss_cold it made dynamic
+gmin stepping fail in the hold bench, which then went on to true gmin
+stepping for more than fifteen minutes. It is not used.
+
+An operating point from a transient with the sources held (``optran 0 0 0
+100n 10u 0``) came within 0.3 mV of the gmin-stepped one at tt in 38 s
+instead of 57 s, but at ss_cold, together with bypass, it had not finished
+after twenty minutes. It is not used either.
+
+A larger abstol (1 nA) and vntol (10 uV) cut the Newton iterations of a
+60 ns tap run by 3 % and 5 %, and a 250 ps step limit cut its time points
+by 6 %. Neither was taken up. A tap run without the sequencer took 4.2
+iterations a time point against 4.3 with it, so the cosimulated logic is
+not what sets the iteration count.
