@@ -42,14 +42,14 @@ XBC   vb3  vss             sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 * sits where vbp does (0.24 V at ss_cold), and the NMOS mirror is at
 * half the bias mirror's density, so its sink keeps 90 mV over its
 * saturation voltage there. A local diode rather than vbp itself keeps
-* the sources' gate area (about 23 pF) and the kicks of their drains
-* off the shared vbp. Each source is 80/2: 160 um2, about 0.25 % of
-* current sigma, which is 0.35 % between the halves and about 0.4 mV at
-* the gate (the pair's own offset was 3.3 to 3.7 mV there).
+* the sources' gate area (about 90 pF) and the kicks of their drains
+* off the shared vbp. Each source is 160/4: 640 um2, about 0.13 % of
+* current sigma, which is 0.18 % between the halves and about 0.3 mV at
+* the gate. At 80/2 they left 0.54 to 0.60 mV there.
 XBQ   bn3  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8  l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBN   bn3  bn3   vss   vss  sky130_fd_pr__nfet_01v8     w=8  l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBM   vbr  bn3   vss   vss  sky130_fd_pr__nfet_01v8     w=40 l=2    nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-XBP   vbr  vbr   vdd   vdd  sky130_fd_pr__pfet_01v8     w=80 l=2    nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XBP   vbr  vbr   vdd   vdd  sky130_fd_pr__pfet_01v8     w=160 l=4   nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 
 * While a half is not in reset its source is steered to a shared dump,
 * an lvt diode carrying the six idle sources, so no source ever leaves
@@ -78,7 +78,7 @@ XDM   dump dump  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.
 * coupling cap stores that level less the load's trip point. After the
 * reset, each half carries its source's current whatever its own VT and
 * source resistor, so the pair's offset and its current (hence its gain)
-* are set by the two sources, which are large and long (W 80, L 2) and
+* are set by the two sources, which are large and long (W 160, L 4) and
 * separate instances.
 *
 * Drain steering, three states:
@@ -125,8 +125,8 @@ XSP0  outn e3_0  dp0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN0  outp e3_0  dn0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP0  vdd  e3b_0 dp0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN0  vdd  e3b_0 dn0  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP0  qp0  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN0  qn0  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP0  qp0  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN0  qn0  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP0  dp0  rs0  qp0  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN0  dn0  rs0  qn0  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA0  rs0  e3_0  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,8 +154,8 @@ XSP1  outn e3_1  dp1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN1  outp e3_1  dn1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP1  vdd  e3b_1 dp1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN1  vdd  e3b_1 dn1  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP1  qp1  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN1  qn1  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP1  qp1  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN1  qn1  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP1  dp1  rs1  qp1  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN1  dn1  rs1  qn1  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA1  rs1  e3_1  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -183,8 +183,8 @@ XSP2  outn e3_2  dp2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN2  outp e3_2  dn2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP2  vdd  e3b_2 dp2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN2  vdd  e3b_2 dn2  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP2  qp2  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN2  qn2  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP2  qp2  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN2  qn2  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP2  dp2  rs2  qp2  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN2  dn2  rs2  qn2  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA2  rs2  e3_2  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -212,8 +212,8 @@ XSP3  outn e3_3  dp3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN3  outp e3_3  dn3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP3  vdd  e3b_3 dp3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN3  vdd  e3b_3 dn3  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP3  qp3  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN3  qn3  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP3  qp3  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN3  qn3  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP3  dp3  rs3  qp3  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN3  dn3  rs3  qn3  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA3  rs3  e3_3  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -241,8 +241,8 @@ XSP4  outn e3_4  dp4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN4  outp e3_4  dn4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP4  vdd  e3b_4 dp4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN4  vdd  e3b_4 dn4  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP4  qp4  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN4  qn4  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP4  qp4  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN4  qn4  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP4  dp4  rs4  qp4  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN4  dn4  rs4  qn4  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA4  rs4  e3_4  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -270,8 +270,8 @@ XSP5  outn e3_5  dp5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN5  outp e3_5  dn5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP5  vdd  e3b_5 dp5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN5  vdd  e3b_5 dn5  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP5  qp5  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN5  qn5  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP5  qp5  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN5  qn5  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP5  dp5  rs5  qp5  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN5  dn5  rs5  qn5  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA5  rs5  e3_5  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -299,8 +299,8 @@ XSP6  outn e3_6  dp6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN6  outp e3_6  dn6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP6  vdd  e3b_6 dp6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN6  vdd  e3b_6 dn6  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP6  qp6  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN6  qn6  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP6  qp6  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN6  qn6  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP6  dp6  rs6  qp6  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN6  dn6  rs6  qn6  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA6  rs6  e3_6  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -328,8 +328,8 @@ XSP7  outn e3_7  dp7  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 
 XSN7  outp e3_7  dn7  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDP7  vdd  e3b_7 dp7  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
 XDN7  vdd  e3b_7 dn7  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16  ps=18.32
-XIP7  qp7  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
-XIN7  qn7  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=2  nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XIP7  qp7  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+XIN7  qn7  vbr   vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=4 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 XKP7  dp7  rs7  qp7  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XKN7  dn7  rs7  qn7  vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 XGA7  rs7  e3_7  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
