@@ -7,6 +7,11 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# Eight ngspice runs side by side on eight cores each took a quarter more
+# CPU time than one alone, and four an eighth more, so signoff runs at
+# most six at once.
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 .PHONY: all deps tap test signoff check clean
 
 all: deps sequencer
@@ -31,7 +36,7 @@ test: all
 signoff: all
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 check: test signoff

@@ -180,12 +180,14 @@ ronn  outn 0 2k
 * 2.5 us, counted from the end of the ramp. drift_mv is the worst move
 * over the last 0.5 us, to show that the end value is final. A read node
 * that ends more than 100 mV from vm has settled into the wrong state, and
-* counts as never settled (2400 ns).
+* counts as never settled (2400 ns). Steps of up to 2 ns gave the same
+* settling times as 1 ns at tt, ss_cold and ff_hot for two thirds of the
+* run time; at 5 ns the tt figure fell by 150 ns.
 .option klu
 .control
 set num_threads=1
 save v(xdut.vm) v(xdut.vbn) v(xdut.vbp) v(xdut.xin.gupp) v(xdut.xin.gupn) v(xdut.xin.gdnp) v(xdut.xin.gdnn) v(xdut.xin.vbup) v(xdut.xin.vbdn) v(xdut.rdp0) v(xdut.rdn0) v(xdut.rdp1) v(xdut.rdn1) v(xdut.rdp2) v(xdut.rdn2) v(xdut.rdp3) v(xdut.rdn3) v(xdut.rdp4) v(xdut.rdn4) v(xdut.rdp5) v(xdut.rdn5) v(xdut.rdp6) v(xdut.rdn6) v(xdut.rdp7) v(xdut.rdn7) v(outp) v(outn) v(xdut.drv_cm) v(xdut.xdrv.ngate_p) v(xdut.xdrv.ngate_n) v(xdut.xdrv.pgate_p) v(xdut.xdrv.pgate_n) v(xdut.xdrv.nbias) v(xdut.xdrv.pbias) v(xdut.xdrv.pref) v(xdut.xdrv.nref) v(xdut.xdrv.vref) v(xdut.xdrv.cmctl) v(xdut.xrec.vb3)
-tran 1n 2.5u
+tran 2n 2.5u
 let worst = 0
 let drift = 0
 foreach node xdut.vm xdut.vbn xdut.vbp xdut.xin.gupp xdut.xin.gupn xdut.xin.gdnp xdut.xin.gdnn xdut.xin.vbup xdut.xin.vbdn xdut.rdp0 xdut.rdn0 xdut.rdp1 xdut.rdn1 xdut.rdp2 xdut.rdn2 xdut.rdp3 xdut.rdn3 xdut.rdp4 xdut.rdn4 xdut.rdp5 xdut.rdn5 xdut.rdp6 xdut.rdn6 xdut.rdp7 xdut.rdn7 outp outn xdut.drv_cm xdut.xdrv.ngate_p xdut.xdrv.ngate_n xdut.xdrv.pgate_p xdut.xdrv.pgate_n xdut.xdrv.nbias xdut.xdrv.pbias xdut.xdrv.pref xdut.xdrv.nref xdut.xdrv.vref xdut.xdrv.cmctl xdut.xrec.vb3

@@ -514,11 +514,10 @@ def transient_circuit(deck, vdd):
     # Trapezoidal steps of up to 100 ps leave errors of up to 0.1 mV on
     # some held levels, where a switch opens onto a floating cap. Gear
     # or 20 ps steps remove them but cost 15 % and 30 % more run time,
-    # so the stage-1 levels are made large enough instead. At twice
-    # ngspice's usual trtol the run is a sixth shorter, and two samples at
-    # tt moved by under 0.05 % in path gain, 0.03 mV in offset and 0.7 ps
-    # in skew. Device bypass, tried as well, moved path gains by 0.6 %.
-    deck.add(".option klu trtol=14")
+    # so the stage-1 levels are made large enough instead. Twice ngspice's
+    # usual trtol made the run a sixth shorter but doubled the skew sigma
+    # at ss_cold, and device bypass moved path gains by 0.6 %.
+    deck.add(".option klu")
 
     control = []
     first, second = STAGE1

@@ -77,12 +77,22 @@ and its drive. The other paths carry 50 fF on each stage-1 output and
 Every figure moved by under 0.6 mV, 0.001 % and 0.01 ps at tt, ss_cold and
 ff_hot, and a run takes about 90 s instead of 600 to 900 s.
 
-The mismatch bench runs its transient at trtol 14. Two samples at tt moved
-by under 0.05 % in path gain, 0.03 mV in offset and 0.7 ps in skew, and a
-sample took 67 to 72 CPU-s with six other runs on the machine.
+The start-up bench steps by up to 2 ns instead of 1 ns. Its settling times
+at tt, ss_cold and ff_hot came out the same to 0.02 ns, and the run takes
+two thirds of the time. At 5 ns the tt figure fell from 692 to 540 ns, so
+that step is too coarse.
+
+Eight ngspice runs of the front-end bench side by side took 128 CPU-s each,
+four took 115 CPU-s and one alone 103 CPU-s, so ``make signoff`` lets
+signoff run at most six at once.
 
 5. Tried and left out
 ---------------------
+
+The mismatch bench at trtol 14 was a sixth shorter, and two samples at tt
+moved by under 0.05 % in path gain, 0.03 mV in offset and 0.7 ps in skew.
+Over ten seeds at ss_cold, however, the skew sigma rose from 4.8 to 9.2 ps
+(the same seeds, most values larger), so the bench keeps ngspice's trtol.
 
 Device bypass (``bypass=1``) cut the device load time of a tap run by a
 quarter at tt. It moved the mismatch bench's path gains by up to 0.6 % and
@@ -93,7 +103,8 @@ stepping for more than fifteen minutes. It is not used.
 An operating point from a transient with the sources held (``optran 0 0 0
 100n 10u 0``) came within 0.3 mV of the gmin-stepped one at tt in 38 s
 instead of 57 s, but at ss_cold, together with bypass, it had not finished
-after twenty minutes. It is not used either.
+after twenty minutes, and at ff_hot without bypass it took 83 s against
+58 s for gmin stepping. It is not used either.
 
 A larger abstol (1 nA) and vntol (10 uV) cut the Newton iterations of a
 60 ns tap run by 3 % and 5 %, and a 250 ps step limit cut its time points
