@@ -222,9 +222,9 @@ pending is on ``signoff/pending`` with its reason.
        at tt (0.51 % at ss_cold, 30 seeds) through 0.80 mS gives 0.54 to
        0.60 mV at the gate, and 0.68 to 0.77 mV at the input against the
        plan's 0.4 mV share.
-     - None yet. Larger sources (160/4) would halve it for four times their
-       gate area on vbr.
-     - ``mismatch`` path offset, pending with its figures.
+     - Sources and their diode at 160/4, four times the gate area (about
+       90 pF on vbr). Start-up, slot error and noise stayed as they were.
+     - ``mismatch`` path offset, pending with its figures; ``startup``.
    * - R23
      - minor
      - The reset loop leaves 162 uV (tt) to 202 uV (ff_hot) of noise across
@@ -244,7 +244,7 @@ pending is on ``signoff/pending`` with its reason.
 ------------------------------
 
 The table gives what the covering benches showed in the whole run of
-``.ci/run`` on commit 2bd1f47, on the schematic with the extracted bank, at
+``.ci/run`` on commit 2b57680, on the schematic with the extracted bank, at
 tt, ss_cold and ff_hot, and in the runs named where they were made outside
 CI. The crossed corners were run by ``make crossed`` on the same circuit.
 
@@ -255,8 +255,8 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
    * - ID
      - Outcome
    * - R0
-     - The tap delays codes 8, 4 and 1 by 161.949, 81.950 and 21.962 ns at
-       tt with a burst error of -34.2 dB. The sequencer bench finds no
+     - The tap delays codes 8, 4 and 1 by 161.960, 81.950 and 21.949 ns at
+       tt with a burst error of -32.9 dB. The sequencer bench finds no
        failure.
    * - R1
      - The coupled gates sit at least 0.31 V from either rail at the three
@@ -265,14 +265,14 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
    * - R2
      - Closed by R12 and R13. The write residue is 0.0001, 0.068 and 0.0002 %
        at tt, ss_cold and ff_hot, and the tap's burst error at ss_cold is
-       -29.4 dB.
+       -32.1 dB.
    * - R5
-     - Start-up settles in 694, 668 and 617 ns, and within 1000 ns at seven
+     - Start-up settles in 692, 668 and 616 ns, and within 1000 ns at seven
        of the eight crossed corners (1030 ns at ff, 105 C, 1.98 V with res
        and cap high, on the pending list). The band gains are flat within
-       1.51 dB at every corner.
+       1.52 dB at every corner.
    * - R6
-     - The slot average is within 0.51, 0.78 and 0.31 % of the static value,
+     - The slot average is within 0.53, 0.79 and 0.33 % of the static value,
        and within 1 % at seven of the eight crossed corners (1.36 % at ss,
        -40 C, 1.98 V, on the pending list).
    * - R8
@@ -285,10 +285,10 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
        stage-1 NMOS on the hold node.
    * - R11
      - The load offset left at the stage-3 gates after the auto-zero has a
-       sigma of 0.068 mV over ten seeds at tt, against a 0.4 mV share.
+       sigma of 0.064 mV over ten seeds at tt, against a 0.4 mV share.
    * - R12
-     - The tap works at every corner: burst error -34.2, -29.4 and -33.5 dB,
-       delay error 8.5, 19.9 and 5.1 ps, stage-1 level +0.008, +0.032 and
+     - The tap works at every corner: burst error -32.9, -32.1 and -32.2 dB,
+       delay error 7.1, 11.8 and 4.3 ps, stage-1 level +0.008, +0.032 and
        +0.007 V against V_M.
    * - R13
      - The stage-1 current while holding is 864, 84 and 2201 uA per side;
@@ -298,15 +298,16 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
        buffer, not the switch, setting the path offset.
    * - R16
      - The path offset sigma fell from 6.02 and 6.19 mV at tt and ff_hot to
-       1.41, 1.18 and 1.48 mV at the three corners, still above 1.0 mV (on
-       the pending list, two attempts recorded).
+       1.27, 1.08 and 1.30 mV at the three corners with the larger reset
+       sources of R22, still above 1.0 mV (on the pending list, three
+       attempts recorded).
    * - R17
-     - The path gain sigma is 0.54, 1.15 and 0.45 %: met at tt and ff_hot,
+     - The path gain sigma is 0.52, 1.15 and 0.47 %: met at tt and ff_hot,
        missed at ss_cold (on the pending list).
    * - R18
-     - The noise estimate at 105 C is 0.363, 0.305 and 0.416 mV, within the
+     - The noise estimate at 105 C is 0.363, 0.304 and 0.415 mV, within the
        1.0 mV limit at each corner's process and supply, with the reset term
-       of R23 in it. The tap gain spans +0.6 to +7.3 dB over the corners.
+       of R23 in it. The tap gain spans +0.6 to +7.6 dB over the corners.
    * - R19
      - On a copy of the back-end testbench at ss_cold with every gate side
        at 0 V, every gate was within 15 mV of its level 12.5 ns after its
@@ -318,8 +319,10 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
      - The slot error at ff_hot fell from 0.91 to 0.75 % with the gate wire
        estimate and the plate order in place, on the back-end testbench.
    * - R22
-     - The case holds: the path offset above is about 1.0 mV of stage 1 and
-       0.7 mV of the stage-3 sources at the input.
+     - The path offset fell from 1.41, 1.18 and 1.48 mV to 1.27, 1.08 and
+       1.30 mV at tt, ss_cold and ff_hot (whole run of 2b57680). Path 0's
+       stage-1 offset alone now has a sigma of 1.07 to 1.25 mV over the same
+       seeds, so stage 1 sets what is left (note "Path mismatch attempts").
    * - R23
      - The noise bench's reset term is 181 uV at the gates and 202 uV at the
        input at tt and 105 C (noise bench run outside CI).

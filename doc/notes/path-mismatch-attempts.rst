@@ -30,23 +30,40 @@ Attempt  Change                                   Offset tt/ss/ff (mV)  Gain tt/
          (note "Cap offset and gain of the
          stage-2 inverters"), without attempt 1
 1 and 2  both, stage 1 at 4.5 times the inverter  1.41 / 1.18 / 1.48    0.54 / 1.15 / 0.45
+3        stage-3 reset sources 160/4 instead of   1.27 / 1.08 / 1.30    0.52 / 1.15 / 0.47
+         80/2, with their diode (design review
+         R22)
 ======== ======================================== ===================== ====================
 
 Attempts 1 and 2 were made side by side on the same starting circuit, so
-each row shows one change alone, and the last row shows them together. Its
+each row shows one change alone, and the row below them shows both. Its
 figures come from the mismatch bench at three corners with stage 1 sampled
 after its lead-in frame (run ``signoff sim signoff/tiller_tap.toml mismatch
---samples 10`` on commit 2bd1f47).
+--samples 10`` on commit 2bd1f47). Attempt 3 adds to both, and its figures
+come from the whole ``.ci/run`` of commit 2b57680 (the same bench, ten seeds
+a corner). The larger sources left start-up (692, 668 and 616 ns), the slot
+error, noise and phase margin as they were.
 
 3. What is left
 ---------------
 
-By the per-stage figures of the same bench, stage 1 carries about 1.0 mV of
-the offset at tt and ff_hot against its 0.8 mV share, and the stage-3 reset
-sources about 0.7 mV at the input against 0.4 mV (design review R22). The
-path gain at ss_cold is set by stages 1 and 2 in weak inversion. Larger
-reset sources (160/4) would roughly halve the stage-3 part for four times
-their gate area on vbr, and stage 1 cannot grow in area without more
-current, since the tap draws 47.4 mW at tt against 50 mW (hold bench). An
-offset store in stage 1 has not been designed. The rows stay on
-``signoff/pending`` with these figures, two attempts recorded.
+Attempt 3 halved the stage-3 sources' share by their area, and the path
+offset fell by a tenth. Over the same seeds, path 0's stage-1 offset alone
+has a sigma of 1.25, 1.07 and 1.24 mV at tt, ss_cold and ff_hot (scaled as
+the path figures are), against the 0.8 mV budgeted for it, so stage 1 now
+sets the path offset. Stage 1 is an lvt NMOS of 54/0.75 on each side, and its offset falls
+only with its gate area. Twice the area at the same current doubles the
+gate capacitance on the hold node, where the sampling network's time
+constant is already 124 ps at ff_hot and 171 to 186 ps at two hot crossings
+against 150 ps. Twice the current at the same current density costs about
+25 mW more (stage 1 draws 864 uA a side in each path at tt), and the tap
+draws 47.4 mW at tt against 50 mW. An offset store
+in stage 1 would be a new sampling event in every path and has not been
+designed. The path offset is therefore out of reach within this
+architecture and its power, and the row stays on ``signoff/pending`` with
+its best figure, 1.30 mV at ff_hot.
+
+The path gain at ss_cold is set by stages 1 and 2 in weak inversion, where
+each stage's gain follows its current and so its VT mismatch. None of the
+three attempts moved it (1.15 % against 0.7 %), and more gate area meets
+the same hold-node and power limits. It stays on ``signoff/pending`` too.

@@ -64,7 +64,7 @@ and the two sides mirrored about the array's axis.
 ### 2.1 Rows of the specification
 
 The figures below come from one whole run of `.ci/run` on a clean clone of
-commit 2bd1f47 (`signoff run` of `signoff/bank.toml` and
+commit 2b57680 (`signoff run` of `signoff/bank.toml` and
 `signoff/tiller_tap.toml`) on this kind of machine with 8 cores. Every block
 is simulated from its schematic with estimated wire loads, except the
 stage-2 bank, whose drawn layout is extracted (capacitance only) and
@@ -75,28 +75,28 @@ process and supply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, burst error (dB) | ≤ -20 | -34.2 | | | met |
-| function, burst error (dB) | ≤ -20 | -34.2 | -29.4 | -33.5 | met |
-| delay error (ps) | ≤ 50 | 8.5 | 19.9 | 5.1 | met |
-| hold, code 8 less code 1 (dB) | ±0.5 | +0.002 | +0.049 | -0.005 | met |
-| band flatness (dB) | ≤ 2.5 | 1.44 | 1.28 | 1.51 | met |
-| noise at 105 C, estimate (mV rms) | ≤ 1.0 | 0.363 | 0.305 | 0.416 | met |
+| function_tt, burst error (dB) | ≤ -20 | -32.9 | | | met |
+| function, burst error (dB) | ≤ -20 | -32.9 | -32.1 | -32.2 | met |
+| delay error (ps) | ≤ 50 | 7.1 | 11.8 | 4.3 | met |
+| hold, code 8 less code 1 (dB) | ±0.5 | +0.003 | +0.050 | -0.005 | met |
+| band flatness (dB) | ≤ 2.5 | 1.45 | 1.28 | 1.52 | met |
+| noise at 105 C, estimate (mV rms) | ≤ 1.0 | 0.363 | 0.304 | 0.415 | met |
 | power (mW) | ≤ 50 | 47.4 | | | met |
-| startup settling (ns) | ≤ 1000 | 694 | 668 | 617 | met |
+| startup settling (ns) | ≤ 1000 | 692 | 668 | 616 | met |
 | stability, worst phase margin (deg) | ≥ 45 | 89.3 | 94.4 | 91.1 | met |
 | sequencer failures, unknown outputs | 0, 0 | 0, 0 | | | met (Icarus) |
 | sfdr, offset_tones, model_gain | | | | | not built (model) |
 | setup_slack, hold_slack, route | | | | | not built (flow) |
 
-At tt the tap delays codes 8, 4 and 1 by 161.949, 81.950 and 21.962 ns, a
-latency L of 1.954 ns, with a gain of +4.4 dB at f0 (+7.3 dB at ss_cold and
+At tt the tap delays codes 8, 4 and 1 by 161.960, 81.950 and 21.949 ns, a
+latency L of 1.953 ns, with a gain of +4.5 dB at f0 (+7.6 dB at ss_cold and
 +0.6 dB at ff_hot). Power at tt is 47.4 mW, of which stage 1 takes the
 largest share; at ff_hot the hold bench reads 109 mW, where no limit applies.
 The output against the held input, delayed by 20 ns × code + L, is
 plotted below (`doc/tap_tt.png`, made by `python3 -m tillertap.plots` from
 the tap record at tt of that run).
 
-![tap output at codes 8, 4 and 1](doc/tap_tt.png)
+![tap output at codes 4, 8 and 1](doc/tap_tt.png)
 
 ### 2.2 Design review rows
 
@@ -113,9 +113,9 @@ tt, ss_cold and ff_hot, and its layout fault caught. The cell is 202.8 µm by
 | stage1_level, against V_M (V) | ±0.15 | +0.008 | +0.032 | +0.007 | met |
 | track_tau (ps) | ≤ 150 | 97.3 | 77.8 | 124.4 | met |
 | write_residue (%) | ≤ 0.1 | 0.0001 | 0.068 | 0.0002 | met |
-| slot_error, stage 3 (%) | ≤ 1 | 0.51 | 0.78 | 0.31 | met |
+| slot_error, stage 3 (%) | ≤ 1 | 0.53 | 0.79 | 0.33 | met |
 | out_cm (V) | 0.8 to 1.0 | 0.896 | 0.891 | 0.907 | met |
-| load_offset after auto-zero, sigma of 10 seeds (mV) | ≤ 0.4 | 0.068 | | | met |
+| load_offset after auto-zero, sigma of 10 seeds (mV) | ≤ 0.4 | 0.064 | | | met |
 
 ### 2.3 Mismatch
 
@@ -126,17 +126,19 @@ by √(8/7).
 
 | Row | Budget | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| path_gain (%) | ≤ 0.7 | 0.54 | 1.15 | 0.45 | missed at ss_cold |
-| path_offset, at the input (mV) | ≤ 1.0 | 1.41 | 1.18 | 1.48 | missed |
-| cap_offset, at the input (mV) | ≤ 2.0 | 1.30 | 0.95 | 1.46 | met |
+| path_gain (%) | ≤ 0.7 | 0.52 | 1.15 | 0.47 | missed at ss_cold |
+| path_offset, at the input (mV) | ≤ 1.0 | 1.27 | 1.08 | 1.30 | missed |
+| cap_offset, at the input (mV) | ≤ 2.0 | 1.30 | 0.95 | 1.45 | met |
 | cap_gain (%) | ≤ 1.5 | 0.25 | 1.20 | 0.11 | met |
-| skew (ps) | ≤ 10 | 2.41 | 4.80 | 1.60 | met |
+| skew (ps) | ≤ 10 | 2.48 | 5.06 | 1.62 | met |
 
-The stage-3 pair is inside the auto-zero, and the stage-2 family and stage 1
-were enlarged (stage-2 NMOS 9 µm², PMOS stack 9.6 µm²), which brought the
-path offset from 6.0 mV to 1.2 to 1.5 mV and met the cap rows. What is left
-of the path offset is stage 1 (about 1.0 mV) and the stage-3 reset sources
-(about 0.7 mV, design review R22). The two attempts and their figures are in
+The stage-3 pair is inside the auto-zero, the stage-2 family and stage 1
+were enlarged (stage-2 NMOS 9 µm², PMOS stack 9.6 µm²), and the stage-3
+reset sources are 160/4, which brought the path offset from 6.0 mV to 1.1
+to 1.3 mV and met the cap rows. Stage 1 now sets what is left: path 0's
+stage-1 offset alone has a sigma of 1.07 to 1.25 mV over the same seeds,
+and more of its area or current meets the hold-node time constant and the
+power limit. The three attempts and their figures are in
 `doc/notes/path-mismatch-attempts.rst`, and both rows stand on
 `signoff/pending`.
 
@@ -252,14 +254,14 @@ with 1 pF and 2 kΩ per side.
 
 | Bench | What it does | Rows |
 |---|---|---|
-| tap | f0 bursts in a 30 ns raised-cosine envelope at codes 8, 4 and 1 in one 380 ns run | function_tt, function, delay |
+| tap | f0 bursts in a 30 ns raised-cosine envelope, sent at 20, 74 and 147 ns and read at codes 4, 8 and 1, in one 284 ns run | function_tt, function, delay |
 | hold | f0 tone at code 1 then code 8, 200 ns; the two fit windows of one frame read the same samples; supply power over that frame | hold, power |
 | band | tones at 21.875, 71.875 and 121.875 MHz at code 1, 115 ns, fitted jointly with their hold images over 32 slots | band |
 | noise | command bench (`tillertap/noise.py`): .noise of each block in its active state, the sampled noise of three transfers and of the stage-3 reset loop, at 105 C; an estimate, since ngspice has no periodic noise analysis | noise |
-| startup | supply ramp 0 to vdd in 100 ns, clocks stopped, selects low, 2.5 µs | startup |
+| startup | supply ramp 0 to vdd in 100 ns, clocks stopped, selects low, 2.5 µs in steps of up to 2 ns | startup |
 | stability | loop gain by Tian's method of the CMFB loop, vref and a stage-2 load, with their real loads | stability |
 | sequencer | command bench: the cocotb bench on Icarus (`tests/sequencer`) | sequencer, sequencer_reset |
-| frontend | input buffer, samplers and banks with the real clocks | project rows for review items R1, R2, R9 |
+| frontend | input buffer and the samplers of all eight paths with the real clocks, path 0 with its bank and drive, the others with the bank's input load | project rows for review items R1, R2, R9 |
 | backend | recombiner and driver with the real clocks, read steps timed as a bank's, stage currents and gains | project rows for review items R6, R8 |
 | load_offset | one bank and its stage-3 inputs with mismatch, ten seeds at tt: the load offset left at the stage-3 gates after the auto-zero | load_offset (R11) |
 | mismatch | command bench (`tillertap/mismatch.py`), ten seeds a corner: stage-2 operating points of every cap of eight banks and one 62.5 ns transient of the samplers, clocks, recombiner and driver, stage 1 sampled after a lead-in frame | path_gain, path_offset, cap_offset, cap_gain, skew |
@@ -272,33 +274,31 @@ in the Python package `tillertap`, with tests in `tests/`.
 ## 6. Run times
 
 The run times below are the wall times of each ngspice run in the whole
-`.ci/run` of commit 2bd1f47 on 8 cores, where signoff runs eight
-simulations at once and each takes one thread, so each is close to its CPU
-time on a loaded machine.
+`.ci/run` of commit 2b57680 on 8 cores, where signoff runs six simulations
+at once (`make signoff` sets `-j`) and each takes one thread, so each is
+close to its CPU time on a loaded machine.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tap, 380 ns, extracted bank | 1750 s | 1820 s | 1603 s |
-| hold, 200 ns, extracted bank | 995 s | 1103 s | 922 s |
-| band, 115 ns, extracted bank | 621 s | 776 s | 585 s |
-| frontend, 100 ns | 905 s | 581 s | 700 s |
-| startup, 2.5 µs | 271 s | 281 s | 270 s |
-| backend, 100 ns | 208 s | 232 s | 217 s |
-| mismatch, ten samples | 103 CPU-s a sample on average over the thirty | | |
-| stability | 29 s | 38 s | 29 s |
-| load_offset, ten samples | about 19 s a sample | | |
+| tap, 284 ns, extracted bank | 1130 s | 1192 s | 1024 s |
+| hold, 200 ns, extracted bank | 819 s | 947 s | 743 s |
+| band, 115 ns, extracted bank | 561 s | 625 s | 454 s |
+| frontend, 100 ns, one bank | 105 s | 106 s | 107 s |
+| startup, 2.5 µs | 146 s | 150 s | 129 s |
+| backend, 100 ns | 157 s | 175 s | 156 s |
+| mismatch, ten samples | 77 CPU-s a sample on average over the thirty | | |
+| stability | 21 s | 23 s | 17 s |
+| load_offset, ten samples | about 11 s a sample | | |
 
-The whole `.ci/run`, from a clean clone with an empty HOME, took 44.6
-minutes of wall time and 307 minutes of CPU time (18,240 s user and 185 s
+The whole `.ci/run`, from a clean clone with an empty HOME, took 36.6
+minutes of wall time and 198.9 minutes of CPU time (11,785 s user and 147 s
 system), against 150 CPU-minutes aimed at and 45 minutes of wall time at
-most. An earlier whole run, before stage 1 and the stage-2 family were
-enlarged and stage 3 gained its reset sources, took 21.7 to 27.9 minutes
-and 149 to 185 CPU-minutes. The circuit has grown by about a fifth in
-devices, and each whole-circuit run now costs about 4.5 CPU-s a simulated
-nanosecond, against 3.2 before, although the tap, hold and band benches now
-run at twice ngspice's usual truncation tolerance and with shorter windows
-(note "Step control of the whole-circuit benches"). The mismatch bench takes
-103 CPU-s a sample against the minute aimed at. Both stand on
+most. The run before these benches were shortened took 44.6 minutes and
+307 CPU-minutes with eight simulations at once. Each whole-circuit run costs
+about 3.8 CPU-s a simulated nanosecond with the extracted bank in all eight
+paths, plus about 100 s to read the netlist and find the operating point
+(note "Step control of the whole-circuit benches"). The CPU time and the
+mismatch bench's 77 CPU-s a sample, against the minute aimed at, stand on
 `signoff/pending`.
 
 ## 7. Documents
