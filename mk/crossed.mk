@@ -10,8 +10,10 @@ CROSSED_JOBS    ?= 4
 .PHONY: crossed
 
 # Outside CI: eight corners of four block benches take about 100 CPU-minutes.
+# Every bench runs even where an earlier one misses a row, and the target
+# fails at the end if any did.
 crossed: all
-	@for bench in $(CROSSED_BENCHES); do \
+	@status=0; for bench in $(CROSSED_BENCHES); do \
 		signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) \
-			-j $(CROSSED_JOBS) --out $(BUILD)/crossed/$$bench || exit 1; \
-	done
+			-j $(CROSSED_JOBS) --out $(BUILD)/crossed/$$bench || status=1; \
+	done; exit $$status

@@ -172,21 +172,22 @@ refers every term through these measured gains. The gain table stays on
 The block benches were run outside CI at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, on the
 schematic with the extracted bank (`make crossed`, which runs
-`tests/cases/crossed.toml`). The table gives each figure against the limit
+`tests/cases/crossed.toml`, on commit 7e855e9, with the stage-3 reset
+sources at 160/4 and the front-end bench with one bank). The table gives each figure against the limit
 of its project row. A figure outside its limit is marked with an asterisk
 and stands on `signoff/pending`.
 
 | Crossing | V_M (V) | gate_margin (V) | stage1_level (V) | track_tau (ps) | write_residue (%) | slot_error (%) | out_cm (V) | startup (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | | ≥ 0.15 | ±0.15 | ≤ 150 | ≤ 0.1 | ≤ 1 | 0.8 to 1.0 | ≤ 1000 | ≥ 45 |
-| fs, -40 C, 1.62 V | 0.686 | 0.234 | +0.021 | 100.4 | 0.003 | 0.54 | 0.902 | 592 | 92.5 |
-| sf, -40 C, 1.62 V | 0.577 | 0.414 | +0.024 | 54.1 | 0.005 | 0.18 | 0.844 | 591 | 93.7 |
-| fs, 105 C, 1.98 V | 1.026 | 0.296 | +0.010 | 170.8 * | 0.004 | 0.93 | 0.946 | 797 | 91.2 |
-| sf, 105 C, 1.98 V | 0.922 | 0.465 | +0.006 | 107.6 | 0.0002 | 0.44 | 0.892 | 785 | 89.7 |
-| ff, 105 C, 1.62 V | 0.800 | 0.233 | +0.020 | 186.1 * | 0.027 | 0.11 | 0.882 | 799 | 92.7 |
-| ss, -40 C, 1.98 V | 0.806 | 0.471 | +0.005 | 56.2 | 0.00002 | 1.36 * | 0.910 | 530 | 87.7 |
-| ss, -40 C, 1.62 V, res and cap low | 0.621 | 0.313 | +0.032 | 69.1 | 0.040 | 0.50 | 0.890 | 430 | 96.5 |
-| ff, 105 C, 1.98 V, res and cap high | 1.005 | 0.374 | +0.007 | 139.1 | 0.0003 | 0.62 | 0.904 | 1030 * | 91.3 |
+| fs, -40 C, 1.62 V | 0.678 | 0.234 | +0.021 | 100.4 | 0.003 | 0.56 | 0.902 | 536 | 92.5 |
+| sf, -40 C, 1.62 V | 0.566 | 0.414 | +0.024 | 54.1 | 0.005 | 0.18 | 0.844 | 657 | 93.7 |
+| fs, 105 C, 1.98 V | 1.023 | 0.296 | +0.011 | 170.8 * | 0.004 | 0.92 | 0.946 | 737 | 91.2 |
+| sf, 105 C, 1.98 V | 0.920 | 0.465 | +0.006 | 107.6 | 0.0002 | 0.47 | 0.892 | 780 | 89.7 |
+| ff, 105 C, 1.62 V | 0.795 | 0.233 | +0.020 | 186.1 * | 0.027 | 0.09 | 0.882 | 797 | 92.7 |
+| ss, -40 C, 1.98 V | 0.804 | 0.471 | +0.006 | 56.2 | 0.00002 | 1.36 * | 0.910 | 519 | 87.7 |
+| ss, -40 C, 1.62 V, res and cap low | 0.607 | 0.313 | +0.033 | 69.1 | 0.040 | 0.53 | 0.890 | 448 | 96.5 |
+| ff, 105 C, 1.98 V, res and cap high | 1.004 | 0.374 | +0.008 | 139.1 | 0.0003 | 0.64 | 0.904 | 1030 * | 91.3 |
 
 Before the changes to stage 3, the driver and the input buffer, the slot
 error missed at six crossings (up to 4.47 %), the output common mode at four
@@ -196,9 +197,9 @@ them, the slot error misses only at ss, -40 C, 1.98 V, and start-up at ff,
 network's time constant now misses at the two hot crossings with a fast
 NMOS (171 and 186 ps against 150 ps), because the enlarged stage-1 NMOS
 loads the hold node; the track then still settles to within 10^-5 in its
-2.35 ns. The front-end figures at fs and sf, 105 C, 1.98 V, ff, 105 C,
-1.62 V and ss, -40 C, 1.98 V come from a second run of that bench alone,
-after the first was stopped by its time limit on a shared machine.
+2.35 ns. V_M is the front-end bench's. The larger reset sources and the
+start-up bench's 2 ns steps moved the start-up times at the crossings by up
+to 66 ns either way, and left the miss at ff, 105 C, 1.98 V as it was.
 
 Rows not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints.
