@@ -16,7 +16,9 @@ bsn   sn 0 v = 0.9 - 0.05 * (burst(time, 20n) + burst(time, 74n) + burst(time, 1
 * The bursts at 20, 74 and 147 ns leave the tap at codes 4, 8 and 1, so
 * the three output windows follow one another with a frame between them.
 * Code 4 to 149 ns, 1 to 216 ns, then 8. Each burst leaves the tap at
-* least a frame after its code is set, so every path has taken it up.
+* least a frame after its code is set, so every path has taken it up, and
+* each new code first reads a gap between bursts, so that no earlier burst
+* reappears next to an output window.
 vrst  rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 vc0   code0 0 pwl(0 0 149n 0 149.05n {vdd} 216n {vdd} 216.05n 0)
 vc1   code1 0 0

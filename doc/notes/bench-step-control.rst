@@ -106,6 +106,14 @@ instead of 57 s, but at ss_cold, together with bypass, it had not finished
 after twenty minutes, and at ff_hot without bypass it took 83 s against
 58 s for gmin stepping. It is not used either.
 
+A 250 ns tap record was tried as well, with the windows, the delay search
+and the latency fit reaching 5 ns past 20 ns x code instead of a frame. Its
+change to code 8 came while the new read pointer found the first burst,
+which then reappeared at the output 1 ns after the code-1 window and rang
+into it through the band limit. On an ideal tap with a 2 ns latency it gave
+-47.8 dB and 2.8 ps, against -58.3 dB and 0.8 ps for the 284 ns record, so
+it was dropped.
+
 A larger abstol (1 nA) and vntol (10 uV) cut the Newton iterations of a
 60 ns tap run by 3 % and 5 %, and a 250 ps step limit cut its time points
 by 6 %. Neither was taken up. A tap run without the sequencer took 4.2
