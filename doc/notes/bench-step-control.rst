@@ -111,7 +111,7 @@ and the latency fit reaching 5 ns past 20 ns x code instead of a frame. Its
 change to code 8 came while the new read pointer found the first burst,
 which then reappeared at the output 1 ns after the code-1 window and rang
 into it through the band limit. On an ideal tap with a 2 ns latency it gave
--47.8 dB and 2.8 ps, against -58.3 dB and 0.8 ps for the 284 ns record, so
+-47.8 dB and 2.8 ps, against -56.7 dB and 0.8 ps for the 284 ns record, so
 it was dropped.
 
 A larger abstol (1 nA) and vntol (10 uV) cut the Newton iterations of a
