@@ -294,7 +294,9 @@ close to its CPU time on a loaded machine.
 The whole `.ci/run`, from a clean clone with an empty HOME, took 36.6
 minutes of wall time and 198.9 minutes of CPU time (11,785 s user and 147 s
 system), against 150 CPU-minutes aimed at and 45 minutes of wall time at
-most. The run before these benches were shortened took 44.6 minutes and
+most. A second whole run, of commit 02b503e (the same circuit and benches),
+gave the same figures in 35.3 minutes and 191.6 CPU-minutes. The run before
+these benches were shortened took 44.6 minutes and
 307 CPU-minutes with eight simulations at once. Each whole-circuit run costs
 about 3.8 CPU-s a simulated nanosecond with the extracted bank in all eight
 paths, plus about 100 s to read the netlist and find the operating point
