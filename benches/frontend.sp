@@ -269,16 +269,18 @@ echo "buffer_swing_max_v = $&swing_max"
 * The path holds from 0.6 ns after its phase falls until its next phase.
 let cm = (v(s1p0) + v(s1n0)) / 2
 let cm_sum = 0
+let count = 0
 let frame = 1
 while frame < 4
   let hold_start = 3e-9 + 20e-9 * frame
   let hold_end = 20e-9 + 20e-9 * frame
   meas tran cm_held avg cm from = $&hold_start to = $&hold_end
   let cm_sum = cm_sum + cm_held
+  let count = count + 1
   let frame = frame + 1
 end
 meas tran vm_tran avg v(vm) from = 20n to = 100n
-let stage1_cm_v = cm_sum / 3
+let stage1_cm_v = cm_sum / count
 let stage1_offset_v = stage1_cm_v - vm_tran
 echo "stage1_cm_v = $&stage1_cm_v"
 echo "stage1_offset_v = $&stage1_offset_v"
