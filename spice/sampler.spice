@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * sampler.spice: stage-1 track and hold with split-inverter buffer
 * ------------------------------------------------------------------
-.subckt sampler inp inn ck outp outn vdd vss
+.subckt sampler inp inn ck outp outn vdd vss load_w=144
 
 * ------------------------------------------------------------------
 * track and hold
@@ -44,15 +44,17 @@ XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 * 0.068 %, and five times would bring the tap near its 50 mW.
 * The diode's VT sets most of the stage's offset, so it is the stage-2
 * PMOS stack scaled up (two 144/0.15 in series), not one short device.
+* The load width is an instance parameter, so that the top cell states it
+* path by path and a bench that places the samplers alone follows it.
 XAP   fp    hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=54  l=0.75 nf=9  ad=8.7   as=8.7   pd=62.9   ps=62.9
 XFP   outn  vdd   fp    vss   sky130_fd_pr__nfet_01v8_lvt w=72  l=0.5  nf=9  ad=11.6  as=11.6  pd=82.9   ps=82.9
-XLP   mp    outn  lp    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
-XKP   lp    outn  vdd   vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
-XHP   outn  vss   mp    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XLP   mp    outn  lp    vdd   sky130_fd_pr__pfet_01v8     w={load_w} l=0.15 nf=18 ad={0.145*load_w} as={0.1611*load_w} pd={1.0363*load_w} ps={1.1514*load_w}
+XKP   lp    outn  vdd   vdd   sky130_fd_pr__pfet_01v8     w={load_w} l=0.15 nf=18 ad={0.145*load_w} as={0.1611*load_w} pd={1.0363*load_w} ps={1.1514*load_w}
+XHP   outn  vss   mp    vdd   sky130_fd_pr__pfet_01v8     w={load_w} l=0.15 nf=18 ad={0.145*load_w} as={0.1611*load_w} pd={1.0363*load_w} ps={1.1514*load_w}
 XAN   fn    hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=54  l=0.75 nf=9  ad=8.7   as=8.7   pd=62.9   ps=62.9
 XFN   outp  vdd   fn    vss   sky130_fd_pr__nfet_01v8_lvt w=72  l=0.5  nf=9  ad=11.6  as=11.6  pd=82.9   ps=82.9
-XLN   mn    outp  ln    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
-XKN   ln    outp  vdd   vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
-XHN   outp  vss   mn    vdd   sky130_fd_pr__pfet_01v8     w=144 l=0.15 nf=18 ad=20.88 as=23.2  pd=149.22 ps=165.8
+XLN   mn    outp  ln    vdd   sky130_fd_pr__pfet_01v8     w={load_w} l=0.15 nf=18 ad={0.145*load_w} as={0.1611*load_w} pd={1.0363*load_w} ps={1.1514*load_w}
+XKN   ln    outp  vdd   vdd   sky130_fd_pr__pfet_01v8     w={load_w} l=0.15 nf=18 ad={0.145*load_w} as={0.1611*load_w} pd={1.0363*load_w} ps={1.1514*load_w}
+XHN   outp  vss   mn    vdd   sky130_fd_pr__pfet_01v8     w={load_w} l=0.15 nf=18 ad={0.145*load_w} as={0.1611*load_w} pd={1.0363*load_w} ps={1.1514*load_w}
 
 .ends sampler
