@@ -437,6 +437,8 @@ def test_run_rejects_codes(code):
 def test_gain_needs_a_coherent_tone():
     with pytest.raises(ValueError, match="cycles"):
         model.gain_db(model.nominal(), 8, frequency=100.1e6)
+    with pytest.raises(ValueError, match="outside"):
+        model.gain_db(model.nominal(), 8, frequency=FS)
 
 
 # ------------------------------------------------------------------

@@ -299,8 +299,9 @@ def _whole(value, name, low, high=None):
 
 
 def _finite(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value) or value < 0:
+    number = isinstance(value, (int, float, np.floating))
+    if isinstance(value, bool) or not number or not math.isfinite(value) \
+            or value < 0:
         raise ValueError(f"{name}: {value!r} is not a finite number >= 0")
     return float(value)
 
@@ -408,9 +409,11 @@ def spectrum(params, values):
 def gain_db(params, code, frequency=F0, amplitude=FULL_SCALE, count=RECORD):
     """Tone of the continuous output over the source EMF tone, noise off."""
     cycles = frequency * count * params.slot_s
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) == 0:
+    if abs(cycles - round(cycles)) > 1e-6:
         raise ValueError(f"frequency: {frequency} Hz gives {cycles:.4f} "
                          f"cycles in {count} slots, not a whole number")
+    if not 0 < round(cycles) <= count // 2:
+        raise ValueError(f"frequency: {frequency} Hz is outside 0 to fs / 2")
     values = run(params, code, count, amplitude, frequency, noise=False)
     _, lines = spectrum(params, values)
     return 20 * math.log10(abs(lines[round(cycles)]) / amplitude)
