@@ -439,6 +439,8 @@ def test_gain_needs_a_coherent_tone():
         model.gain_db(model.nominal(), 8, frequency=100.1e6)
     with pytest.raises(ValueError, match="outside"):
         model.gain_db(model.nominal(), 8, frequency=FS)
+    with pytest.raises(ValueError, match="no tone"):
+        model.gain_db(model.nominal(), 8, amplitude=0.0)
 
 
 # ------------------------------------------------------------------

@@ -414,6 +414,8 @@ def gain_db(params, code, frequency=F0, amplitude=FULL_SCALE, count=RECORD):
                          f"cycles in {count} slots, not a whole number")
     if not 0 < round(cycles) <= count // 2:
         raise ValueError(f"frequency: {frequency} Hz is outside 0 to fs / 2")
+    if not amplitude > 0:
+        raise ValueError(f"amplitude: {amplitude} gives no tone")
     values = run(params, code, count, amplitude, frequency, noise=False)
     _, lines = spectrum(params, values)
     return 20 * math.log10(abs(lines[round(cycles)]) / amplitude)
