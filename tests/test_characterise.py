@@ -161,7 +161,7 @@ def test_stage3_fit_takes_out_the_slot_before():
         before.append(prior)
         sums.append([-1.2 * 0.9 * ((x + offset) - 0.4 * x ** 3) + 0.1 * b
                      for x, b in zip(levels, prior)])
-    stages, share = characterise.stage3_fit(reads, sums, before)
+    stages, share = characterise.handover_fit(reads, sums, before, "stage 3", settles=True)
     assert share == pytest.approx(0.1, abs=1e-9)
     assert stages[5].gain == pytest.approx(-1.2, rel=1e-9)
     assert stages[5].offset == pytest.approx(0.002, rel=1e-9)

@@ -40,7 +40,7 @@ HOLD_FRAMES = 1                  # code 1: each cap is read in the frame after i
 LEVELS      = (-1.0, -1 / 3, 1 / 3, 1.0)
 SAMPLED     = range(1, 5)
 FRAMES      = 6
-STOP        = 122.9e-9
+STOP        = 124e-9
 TIME_STEP   = 100e-12
 INPUT_EDGE  = 100e-12
 INPUT_LEAD  = 1e-9
@@ -377,40 +377,43 @@ def reduce(buffer_gain, stage1, caps, stage3, instants):
     return figures, values
 
 
-def stage3_fit(reads, sums, before):
-    """Stage-3 cubics of every path and the share of the slot before.
+def handover_fit(inputs, outputs, before, name, settles):
+    """Cubics of every path and the share of the slot before.
 
     The summing node settles into each slot from the level of the slot
-    before, so each slot average is taken as a cubic of its own read plus
-    a share h, common to the paths, of the level just before E3 rises.
-    With settling of time constant tau, h = tau / slot, and the settled
-    gain is the fitted one over (1 - h).
+    before, and through the stage-3 pair that level also kicks the read
+    node. Each average is therefore taken as a cubic of its own input
+    plus a share h, common to the paths, of the summing node just before
+    E3 rises. Where the share is a settling of time constant tau
+    (settles), h = tau / slot and the settled gain is the fitted one over
+    (1 - h).
     """
-    count = len(reads)
-    if not (len(sums) == len(before) == count) or count == 0:
-        raise SpiceError("stage 3: paths do not agree in number")
+    count = len(inputs)
+    if not (len(outputs) == len(before) == count) or count == 0:
+        raise SpiceError(f"{name}: paths do not agree in number")
     # A quadratic term a path would leave no freedom for the share, so
     # each path is fitted with its constant, linear and cubic terms.
     rows, targets = [], []
     for path in range(count):
-        points = checked_points(reads[path], sums[path], f"stage 3 of path {path}", 4)
-        for read, summed, prior in zip(*points, before[path]):
+        points = checked_points(inputs[path], outputs[path], f"{name} of path {path}", 4)
+        for value, output, prior in zip(*points, before[path]):
             row = [0.0] * (3 * count + 1)
             for column, power in enumerate((0, 1, 3)):
-                row[3 * path + column] = read ** power
+                row[3 * path + column] = value ** power
             row[-1] = prior
             rows.append(row)
-            targets.append(summed)
+            targets.append(output)
     solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
     share = float(solution[-1])
-    if not 0 <= share < 0.5:
-        raise SpiceError(f"stage 3: share of the slot before of {share:.3f}")
+    if not -0.5 < share < 0.5:
+        raise SpiceError(f"{name}: share of the slot before of {share:.3f}")
+    scale = 1 / (1 - share) if settles else 1.0
     stages = []
     for path in range(count):
         zeroth, first, third = solution[3 * path:3 * path + 3]
         if first == 0:
-            raise SpiceError(f"stage 3 of path {path}: gain is zero")
-        stages.append(Stage(float(first / (1 - share)), float(zeroth / first),
+            raise SpiceError(f"{name} of path {path}: gain is zero")
+        stages.append(Stage(float(first * scale), float(zeroth / first),
                             float(third / first)))
     return stages, share
 
@@ -469,6 +472,8 @@ def read_bank(ports, body, kept, name):
         else:
             raise SpiceError(f"bank: element {words[0]} of an unexpected kind")
         caps = {cap_of(node)[0] for node in nodes} - {None, kept}
+        if kept is None:
+            caps = set()
         if kind == "x" and caps:
             roles = {cap_of(node)[1] for node in nodes if cap_of(node)[0] in caps}
             # idle footer (po, f) or header (pob, m) on the read node
@@ -477,7 +482,7 @@ def read_bank(ports, body, kept, name):
         mapped = []
         for node in nodes:
             cap, role = cap_of(node)
-            if cap is None or cap == kept:
+            if cap is None or cap == kept or kept is None:
                 mapped.append(node)
             elif role == "f" or role in ("pi", "po"):
                 mapped.append("vss")
@@ -508,7 +513,7 @@ def read_bank(ports, body, kept, name):
         label = values.pop("name")
         fields = " ".join(f"{field}={value}" for field, value in values.items())
         lines.append(f"{label} {' '.join(nodes)} {model} {fields}")
-    header = f".subckt {name} {' '.join(ports)} idle"
+    header = f".subckt {name} {' '.join(ports)}" + ("" if kept is None else " idle")
     return "\n".join([header, *lines, f".ends {name}"])
 
 
@@ -1063,14 +1068,12 @@ def evaluate(run, found):
     transient = read_transient(waves.read(run.folder / "transient.dat"), run.vdd)
     buffer, driver = read_tones(waves.read(run.folder / "tones.dat"))
 
-    stage1, stage3, stage2_tr = [], [], []
-    for path in PATHS:
-        stage1.append(cubic(transient.inputs[path], transient.held[path],
-                            f"stage 1 of path {path}"))
-        stage2_tr.append(cubic(transient.held[path], transient.reads[path],
-                               f"stage 2 of path {path}"))
-
-    stage3, share = stage3_fit(transient.reads, transient.sums, transient.before)
+    stage1 = [cubic(transient.inputs[path], transient.held[path],
+                    f"stage 1 of path {path}") for path in PATHS]
+    stage2_tr, kick = handover_fit(transient.held, transient.reads, transient.before,
+                                   "stage 2", settles=False)
+    stage3, share = handover_fit(transient.reads, transient.sums, transient.before,
+                                 "stage 3", settles=True)
 
     # The transient's banks are instances of their own and draw their own
     # mismatch, so the operating points are moved by the mean over the
@@ -1136,6 +1139,7 @@ def evaluate(run, found):
         extra += [(f"path{path}_correction_gain_error_pct", 100 * errors[path][0]),
                   (f"path{path}_correction_offset_error_mv", 1e3 * errors[path][1])]
     extra += [("stage3_settle_share", share),
+              ("stage2_kick_share", kick),
               ("stage2_transient_ratio", ratio),
               ("stage2_transient_shift_mv", 1e3 * shift),
               ("correction_gain_error_pct",

@@ -1,0 +1,47 @@
+Characterisation transient too slow to read with eight extracted banks
+=====================================================================
+
+1. Failure
+----------
+
+The first characterisation transient placed, in each of the eight paths,
+the extracted bank and its whole bank_drive, with the samplers, clocks,
+recombiner and driver. ngspice took about 370 s of CPU time only to read
+that circuit (schematic elsewhere, extracted bank, tt, mismatch off),
+before any analysis. A sample is allowed 90 CPU-s.
+
+2. Cause
+--------
+
+The time ngspice takes to read a circuit grows about as the square of its
+count of device instances. The extracted bank has 326 of them, because
+every device is drawn in fingers. Measured on the same machine, reading
+only the PDK and the banks:
+
+=========================================== ==================
+Circuit                                     Time to read (s)
+=========================================== ==================
+one extracted bank                          4.9
+two extracted banks                         14.7
+two extracted banks, fingers merged first   14.3
+samplers, clocks, recombiner and driver     19.9
+=========================================== ==================
+
+Merging fingers alone does not help, because the count that matters is
+that of instances of the PDK's device subcircuits, and a merged bank still
+holds every cap.
+
+3. Fix
+------
+
+The transient places in each path a read-path bank built from the
+extracted one by `tillertap/characterise.py`: the cap in use whole, the
+shared loads, every parasitic capacitance, and of each idle cap only the
+footer and header on the read node, their inner nodes on vss and vdd as
+the idle inverter holds them. Parallel fingers are merged. Only the
+drive gates of the cap in use are placed, from bank_drive's own
+subcircuits, with their selects tied high. This bank has 55 device
+instances, and the whole transient circuit reads in 31 s.
+
+The operating points of all 64 caps stay in eight circuits of one
+extracted bank each, because each reads in about 4 s alone.
