@@ -443,8 +443,8 @@ def droop_of(levels, currents, capacitance):
 # bank cut down to what a read of its own cap sees: that cap whole, the
 # shared loads, every parasitic capacitance, and of each idle cap the
 # footer and header on the read node, with their inner nodes on the
-# rails as the idle stack holds them. Parallel fingers of one device are
-# merged into one of their total width.
+# rails as the idle stack holds them. The fingers of those idle devices
+# are merged into one device of their total width.
 
 CAP_NODE = re.compile(r"^(c|f|m|h)(p|n)(\d)$|^(pi|po|pob)(\d)$", re.I)
 
@@ -499,20 +499,25 @@ def read_bank(ports, body, kept, name):
         if len(mapped) == 4:
             # drain and source of a finger come in either order
             drain, gate, source, body_node = mapped
-            mapped = [min(drain, source), gate, max(drain, source), body_node]
-        key = (tuple(mapped), rest[0], values.get("l"))
+            if source < drain:
+                mapped = [source, gate, drain, body_node]
+                for first, second in (("ad", "as"), ("pd", "ps")):
+                    if first in values and second in values:
+                        values[first], values[second] = values[second], values[first]
+        # Merging changes a device's width bin, which moved a cap's
+        # read gain by 0.4 %, so only idle footers and headers, which
+        # are off, are merged.
+        key = (tuple(mapped), rest[0], values.get("l")) if caps else words[0]
         if key in merged:
-            total = merged[key]
+            total = merged[key][2]
             for field in ("w", "ad", "as", "pd", "ps"):
                 if field in values:
                     total[field] = float(total.get(field, 0)) + float(values[field])
         else:
-            merged[key] = {field: value for field, value in values.items()}
-            merged[key]["name"] = words[0]
-    for (nodes, model, _), values in merged.items():
-        label = values.pop("name")
+            merged[key] = (words[0], " ".join(mapped + [rest[0]]), dict(values))
+    for label, connection, values in merged.values():
         fields = " ".join(f"{field}={value}" for field, value in values.items())
-        lines.append(f"{label} {' '.join(nodes)} {model} {fields}")
+        lines.append(f"{label} {connection} {fields}")
     header = f".subckt {name} {' '.join(ports)}" + ("" if kept is None else " idle")
     return "\n".join([header, *lines, f".ends {name}"])
 
