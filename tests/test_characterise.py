@@ -339,3 +339,52 @@ def test_missing_cap_value_fails():
     found = spice.values("in_0_0_0 = -0.04\nout_0_0_0 = 0.037\n")
     with pytest.raises(SpiceError, match="was not printed"):
         characterise.read_caps(found)
+
+
+# ------------------------------------------------------------------
+# Read-path bank
+# ------------------------------------------------------------------
+
+BANK = """
+.subckt bank inp inn pi0 pi1 po0 po1 pob0 pob1 outp outn loadp loadn vdd vss
+XW0 inp pi0 cp0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1 as=1 pd=1 ps=1
+XN0 fp0 cp0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.75 ad=1 as=1 pd=1 ps=1
+XF0a outn po0 fp0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1 as=2 pd=3 ps=4
+XF0b fp0 po0 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2 as=1 pd=4 ps=3
+XH0 outn pob0 mp0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1 as=1 pd=1 ps=1
+XC0 cp0 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XW1 inp pi1 cp1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1 as=1 pd=1 ps=1
+XF1a outn po1 fp1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1 as=1 pd=1 ps=1
+XF1b outn po1 fp1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1 as=1 pd=1 ps=1
+XL outn loadn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.75 ad=1 as=1 pd=1 ps=1
+C1 cp0 outn 1f
+C2 fp1 cp1 2f
+.ends bank
+"""
+
+
+def test_read_bank_keeps_its_cap_and_trims_the_idle_one():
+    ports, body = spice.subcircuits(BANK)["bank"]
+    lines = characterise.read_bank(ports, body, 1, "bank_read").splitlines()
+    assert lines[0] == f".subckt bank_read {' '.join(ports)} idle"
+    devices = {line.split()[0]: line for line in lines if line.startswith("X")}
+    # cap 1 whole, fingers unmerged
+    assert devices["XW1"].split()[1:4] == ["inp", "pi1", "cp1"]
+    assert "XF1a" in devices and "XF1b" in devices
+    # cap 0: write switch, NMOS and MIM gone, footers merged onto vss
+    assert not {"XW0", "XN0", "XC0"} & set(devices)
+    footer = devices["XF0a"].split()
+    assert footer[1:5] == ["outn", "vss", "vss", "vss"]
+    assert "w=16.0" in footer and "ad=2.0" in footer and "as=4.0" in footer
+    assert "XF0b" not in devices
+    # header of cap 0 with its inner node on vdd
+    assert devices["XH0"].split()[1:5] == ["outn", "vdd", "vdd", "vdd"]
+    assert "XL" in devices
+    capacitors = [line for line in lines if line.startswith("C")]
+    assert "C1 idle outn 1f" in capacitors and "C2 fp1 cp1 2f" in capacitors
+
+
+def test_read_bank_refuses_unknown_elements():
+    ports, body = spice.subcircuits(BANK.replace("C2 fp1 cp1 2f", "R2 fp1 cp1 2k"))["bank"]
+    with pytest.raises(SpiceError, match="unexpected kind"):
+        characterise.read_bank(ports, body, 1, "bank_read")

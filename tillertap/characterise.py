@@ -496,7 +496,7 @@ def read_bank(ports, body, kept, name):
         if len(set(mapped)) == 1 or (len(nodes) == 2 and mapped[0] == mapped[1]):
             continue
         values = dict(word.split("=", 1) for word in rest[1:])
-        if len(mapped) == 4:
+        if caps and len(mapped) == 4:
             # drain and source of a finger come in either order
             drain, gate, source, body_node = mapped
             if source < drain:
