@@ -29,7 +29,6 @@ EDGE        = 50e-12             # phase edges
 F0          = 101.5625e6
 FULL_SCALE  = 0.1                # source EMF, differential peak
 SOURCE_CM   = 0.9                # input common mode of the buffer runs
-SOURCE_R    = 50.0
 HOLD_FRAMES = 1                  # code 1: each cap is read in the frame after its write
 
 # Each path samples four levels, as fractions of full scale at the buffer
@@ -59,7 +58,7 @@ TONE_STEP   = 20e-12
 READ_REST   = 0.45               # read-node level of the stage-3 probe, of vdd
 SUM_DROP    = 0.25               # driver tone input below the supply (AC-coupled)
 
-TIMEOUT     = 600                # seconds per ngspice run
+TIMEOUT     = 900                # seconds per ngspice run
 
 CELLS = ("bias", "vref", "input_buffer", "sampler", "bank", "bank_drive",
          "clocks", "recombiner", "driver")

@@ -45,3 +45,15 @@ instances, and the whole transient circuit reads in 31 s.
 
 The operating points of all 64 caps stay in eight circuits of one
 extracted bank each, because each reads in about 4 s alone.
+
+4. Status
+---------
+
+A sample still takes about 300 CPU-s, against 90 CPU-s: 303 s at tt,
+310 s at ss_cold and 298 s at ff_hot with mismatch off (runs of a9daaf4
+and b5b11b6 on this kind of machine, two simulations at once). The
+123 ns transient takes most of it, and the eight operating-point
+circuits about a fifth. Merging the fingers of the whole bank would make
+each operating-point circuit read in 2.5 s instead of 7 s, but it moved
+the read gain of every cap by 0.36 % (0.973 to 0.969 at tt), because a
+merged device falls in another width bin of the kit's models.
