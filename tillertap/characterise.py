@@ -643,7 +643,13 @@ def cap_circuit(deck, path, vdd):
             probe(deck, f"h{side}{cap}", f"xb{path}.c{side}{cap}", f"lk{side}",
                   OPEN)
 
-    control = []
+    # The read node is taken against its rest level with every cap idle,
+    # which the stage-3 coupling cap stores, so the load's own offset
+    # stays out of each cap's line as it stays out of the tap.
+    control = ["alter vsp dc = $stage1_level", "alter vsn dc = $stage1_level", "op",
+               f"let rest = v(rdp{path}) - v(rdn{path})",
+               f"let rest_{path} = rest", f"print rest_{path}",
+               'set rest = "$&rest"']
     for cap in CAPS:
         control += [f"alter vpi{cap} dc = {vdd:g}", f"alter vpo{cap} dc = {vdd:g}",
                     f"alter vpob{cap} dc = 0"]
@@ -653,7 +659,7 @@ def cap_circuit(deck, path, vdd):
                         f"let source_n = $stage1_level - {sign * WRITE_LEVEL / 2:.6f}",
                         "alter vsp dc = source_p", "alter vsn dc = source_n", "op",
                         f"let {names[0]} = v(wp{path}) - v(wn{path})",
-                        f"let {names[1]} = v(rdp{path}) - v(rdn{path})",
+                        f"let {names[1]} = v(rdp{path}) - v(rdn{path}) - ($rest)",
                         f"print {' '.join(names)}"]
         control += [f"alter vpi{cap} dc = 0", f"alter vpo{cap} dc = 0",
                     f"alter vpob{cap} dc = {vdd:g}"]
@@ -1001,12 +1007,13 @@ def read_transient(data, vdd):
             close = crossing(time, data[f"ww{path}"], half, write_close(path, frame),
                              False, f"{name}: write close")
             holds.append(value_at(time, held, close, f"{name}: held level"))
+            rest = value_at(time, read, close - HANDOVER, f"{name}: read-node rest")
             start = read_slot(path, frame)
             rise = crossing(time, data[f"e3_{path}"], half, start, True,
                             f"{name}: E3 rise")
             drop = crossing(time, data[f"e3_{path}"], half, start + SLOT, False,
                             f"{name}: E3 fall")
-            reads.append(average(time, read, rise, drop, f"{name}: read node"))
+            reads.append(average(time, read, rise, drop, f"{name}: read node") - rest)
             sums.append(average(time, summed, rise, drop, f"{name}: summing node"))
             before.append(value_at(time, summed, rise - HANDOVER, f"{name}: slot before"))
             widths.append(drop - rise)
