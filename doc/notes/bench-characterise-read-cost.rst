@@ -51,7 +51,8 @@ extracted bank each, because each reads in about 4 s alone.
 
 A sample still takes about 300 CPU-s, against 90 CPU-s: 303 s at tt,
 310 s at ss_cold and 298 s at ff_hot with mismatch off (runs of a9daaf4
-and b5b11b6 on this kind of machine, two simulations at once). The
+and b5b11b6 on this kind of machine, two simulations at once), and 337
+and 338 s for two samples at tt with mismatch (run of db00efb). The
 123 ns transient takes most of it, and the eight operating-point
 circuits about a fifth. Merging the fingers of the whole bank would make
 each operating-point circuit read in 2.5 s instead of 7 s, but it moved
