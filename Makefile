@@ -7,10 +7,10 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Eight ngspice runs side by side on eight cores each took a quarter more
-# CPU time than one alone, and four an eighth more, so signoff runs at
-# most six at once.
-JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# A whole-circuit run holds about 3 GB. Six runs at once cost 3.8 CPU-s a
+# simulated ns in the whole run of 02b503e, while a 40 ns run at tt beside
+# two others cost 2.7, so signoff runs at most four at once.
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: all deps tap test signoff check clean
 

@@ -388,3 +388,35 @@ def test_read_bank_refuses_unknown_elements():
     ports, body = spice.subcircuits(BANK.replace("C2 fp1 cp1 2f", "R2 fp1 cp1 2k"))["bank"]
     with pytest.raises(SpiceError, match="unexpected kind"):
         characterise.read_bank(ports, body, 1, "bank_read")
+
+
+# ------------------------------------------------------------------
+# Samplers as the top cell places them
+# ------------------------------------------------------------------
+
+TOP = "\n".join(f"XS{path} bp bn sck{path} s1p{path} s1n{path} vdd vss sampler "
+                f"load_w={72 if path == 3 else 144}" for path in range(8))
+
+
+def test_sampler_parameters_follow_each_path():
+    found = characterise.sampler_parameters(TOP)
+    assert found[3] == "load_w=72"
+    assert all(found[path] == "load_w=144" for path in range(8) if path != 3)
+
+
+def test_sampler_parameters_missing_path_fails():
+    text = "\n".join(line for line in TOP.splitlines()
+                     if not line.startswith("XS5"))
+    with pytest.raises(SpiceError, match="paths \\[5\\]"):
+        characterise.sampler_parameters(text)
+
+
+def test_sampler_parameters_other_cell_fails():
+    text = TOP.replace("s1n2 vdd vss sampler", "s1n2 vdd vss bank")
+    with pytest.raises(SpiceError, match="not a sampler"):
+        characterise.sampler_parameters(text)
+
+
+def test_sampler_parameters_twice_fails():
+    with pytest.raises(SpiceError, match="two samplers"):
+        characterise.sampler_parameters(TOP + "\nXS1 a b c d e vdd vss sampler")

@@ -531,9 +531,39 @@ def input_buffer(deck, label, inputs, outputs):
               vdd="supply", vss="0")
 
 
-def sampler(deck, label, inputs, clock, outputs):
-    deck.cell(label, "sampler", inp=inputs[0], inn=inputs[1], ck=clock,
-              outp=outputs[0], outn=outputs[1], vdd="supply", vss="0")
+def sampler(deck, label, inputs, clock, outputs, path):
+    deck.cell(label, "sampler", deck.samplers[path], inp=inputs[0],
+              inn=inputs[1], ck=clock, outp=outputs[0], outn=outputs[1],
+              vdd="supply", vss="0")
+
+
+# Each path's sampler takes the instance parameters that the top cell
+# gives it, so that a path built unlike the others is characterised as
+# it stands.
+
+TOP_CELL = Path("spice/tiller_tap.spice")
+SAMPLER_LINE = re.compile(r"^x\s*s([0-7])\s", re.IGNORECASE)
+
+
+def sampler_parameters(text):
+    """Instance parameters of each path's sampler in the top cell's text."""
+    found = {}
+    for line in text.splitlines():
+        match = SAMPLER_LINE.match(line)
+        if not match:
+            continue
+        words = line.split()
+        cells = [word for word in words[1:] if "=" not in word]
+        if not cells or cells[-1].lower() != "sampler":
+            raise SpiceError(f"top cell: {words[0]} is not a sampler")
+        path = int(match.group(1))
+        if path in found:
+            raise SpiceError(f"top cell: path {path} has two samplers")
+        found[path] = " ".join(word for word in words[1:] if "=" in word)
+    missing = [path for path in PATHS if path not in found]
+    if missing:
+        raise SpiceError(f"top cell: no sampler for paths {missing}")
+    return found
 
 
 def bank(deck, path, inputs, write, read, read_bar):
@@ -591,7 +621,7 @@ def buffer_circuit(deck, vdd):
     deck.add("cwbp bp 0 60f", "cwbn bn 0 60f")
     for path in PATHS:
         sampler(deck, f"xs{path}", ("bp", "bn"), "supply" if path == 0 else "0",
-                (f"s1p{path}", f"s1n{path}"))
+                (f"s1p{path}", f"s1n{path}"), path)
 
     # Path 1's hold node is held at the buffer level, with an AC volt on it.
     deck.section("stage-1 hold-node probe")
@@ -712,7 +742,7 @@ def transient_circuit(deck, vdd):
         deck.add(read_bank(ports, body, path, f"bank_read{path}"))
     for path in PATHS:
         sampler(deck, f"xs{path}", ("bp", "bn"), f"sck{path}",
-                (f"s1p{path}", f"s1n{path}"))
+                (f"s1p{path}", f"s1n{path}"), path)
         write, read, read_bar = ("0",) * 8, ("0",) * 8, ("supply",) * 8
         write = tuple(f"pi{path}" if cap == path else "0" for cap in CAPS)
         read = tuple(f"po{path}" if cap == path else "0" for cap in CAPS)
@@ -778,7 +808,7 @@ def tones_circuit(deck, vdd):
     deck.add("cwbp bp 0 60f", "cwbn bn 0 60f")
     for path in PATHS:
         sampler(deck, f"xs{path}", ("bp", "bn"), "supply" if path == 0 else "0",
-                (f"s1p{path}", f"s1n{path}"))
+                (f"s1p{path}", f"s1n{path}"), path)
 
     # The driver's inputs are AC-coupled, so their DC level is free. The
     # amplitude is the summing node's full scale from the transient.
@@ -889,6 +919,7 @@ class Run:
         self.seed = seed_of(text) if self.mismatch else None
         self.continued = self.folder / "header_continued.spice"
         self.continued.write_text(unseeded(text))
+        self.samplers = sampler_parameters(TOP_CELL.read_text())
         self.circuits, self.control = 0, []
 
     def circuit(self, name, title, build):
@@ -899,6 +930,7 @@ class Run:
         # the seed in each, every bank drew the same mismatch.
         header = self.header if self.circuits == 0 else self.continued
         deck = spice.Deck(title, header, self.netlist, self.cells)
+        deck.samplers = self.samplers
         control = build(deck)
         (self.folder / f"{name}.cir").write_text("\n".join(deck.lines + [".end", ""]))
         # Plots left from earlier circuits slowed every later analysis

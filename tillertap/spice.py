@@ -142,7 +142,7 @@ def nodes_of(body):
     return found
 
 
-def instance(label, cell, connections, cells):
+def instance(label, cell, connections, cells, parameters=""):
     """An instance line of cell, its nodes taken by port name."""
     if cell not in cells:
         raise SpiceError(f"the netlist has no subcircuit {cell}")
@@ -153,7 +153,7 @@ def instance(label, cell, connections, cells):
         raise SpiceError(f"{cell} has ports {' '.join(ports)}; "
                          f"unknown {unknown}, not connected {missing}")
     nodes = [connections[port.lower()] for port in ports]
-    return f"{label} {' '.join(nodes)} {cell}"
+    return f"{label} {' '.join(nodes)} {cell} {parameters}".rstrip()
 
 
 # ------------------------------------------------------------------
@@ -187,8 +187,9 @@ class Deck:
     def section(self, title):
         self.lines += ["", f"* {title}"]
 
-    def cell(self, label, cell, **connections):
-        self.lines.append(instance(label, cell, connections, self.cells))
+    def cell(self, label, cell, parameters="", **connections):
+        self.lines.append(instance(label, cell, connections, self.cells,
+                                   parameters))
 
     def text(self, control):
         return "\n".join(self.lines + ["", ".control", "set num_threads=1",
