@@ -396,3 +396,25 @@ def burst_error_db(t, x, y, code, bursts=None, fs=FS, phase=PHASE,
         raise ValueError("no latency in range gives a positive gain")
     return BurstFit(10 * math.log10(ratio), float(best), float(gain),
                     float(offset))
+
+
+# ------------------------------------------------------------------
+# Held tone gain
+# ------------------------------------------------------------------
+
+def window_gain_db(t, x, y, f, start, length, f_max=F_MAX):
+    """20 log10 |Y / X| of the tones at f, both band-limited to f_max over
+    the whole record and fitted over [start, start + length)."""
+    dt = step_of(t)
+    _same_length(t, x, y)
+    slack = 1e-6 * dt
+    if not length > 0:
+        raise ValueError(f"window of {length * 1e9:.3f} ns")
+    if start < t[0] - slack or start + length > t[-1] + slack:
+        raise ValueError(f"window {start * 1e9:.3f} to "
+                         f"{(start + length) * 1e9:.3f} ns does not fit the "
+                         f"record, {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
+    source = band_limit(x, dt, f_max)
+    output = band_limit(y, dt, f_max)
+    window = (t >= start - slack) & (t < start + length - slack)
+    return tone_gain_db(t[window], source[window], output[window], f)
