@@ -12,13 +12,10 @@ tiller-tap agreement bench: f0 tone at code 1 then 8, whole circuit
 bsp   sp 0 v = 0.9 + 0.05 * sin(6.283185307 * f0 * time)
 bsn   sn 0 v = 0.9 - 0.05 * sin(6.283185307 * f0 * time)
 
-* Code 1 from the reset, so that every cap is written before it is read,
-* then 8 from 150.5 ns, just after ph4 rises and before ph5 does. Paths 1
-* to 7 then load code-8 pointers first and read samples taken after the
-* reset, and the code-8 output is clean from about 167 ns. Code 8 from the
-* start would read caps left at their .ic level of vdd/2 up to then, which
-* sits 0.1 to 0.2 V from V_M and leaves the driver a common-mode step to
-* recover from inside the fit window.
+* Code 1 from the reset, so that no cap is read before it is written, then
+* 8 from 150.5 ns, just after ph4 rises and before ph5 does. Paths 1 to 7
+* then load code-8 pointers first and read samples taken after the reset,
+* and the code-8 output is clean from about 167 ns.
 vrst  rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
 vc0   code0 0 pwl(0 {vdd} 150.5n {vdd} 150.55n 0)
 vc1   code1 0 0
@@ -35,7 +32,7 @@ vc3   code3 0 pwl(0 0 150.5n 0 150.55n {vdd})
 .control
 set num_threads=1
 save v(sp) v(sn) v(outp) v(outn)
-tran 100p 200n
+tran 100p 340n
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 set wr_singlescale

@@ -101,17 +101,31 @@ def test_window_gain_refuses_a_window_off_the_record(start, length):
 # ------------------------------------------------------------------
 
 def test_transistor_gain_reads_a_written_record(tmp_path):
-    t = grid(agreement.START + FRAME + 5e-9, STEP)
+    t = grid(agreement.START + agreement.LENGTH + 5e-9, STEP)
     path = write_record(tmp_path / "agreement.dat", code8_record(t, gain=0.8))
     gain = agreement.transistor_gain_db(path)
     assert gain == pytest.approx(20 * math.log10(0.8) + sinc_db(), abs=0.02)
 
 
 def test_transistor_gain_refuses_a_short_record(tmp_path):
-    t = grid(agreement.START + FRAME - 1e-9, STEP)
+    t = grid(agreement.START + agreement.LENGTH - 1e-9, STEP)
     path = write_record(tmp_path / "agreement.dat", code8_record(t))
     with pytest.raises(ValueError, match="does not fit the record"):
         agreement.transistor_gain_db(path)
+
+
+def test_transistor_gain_rejects_the_alias_of_the_third_harmonic(tmp_path):
+    # 3 f0 folds to 95.3125 MHz, 6.25 MHz below f0, at 3 % of the output
+    t = grid(agreement.START + agreement.LENGTH + 5e-9, STEP)
+    record = code8_record(t)
+    alias = 0.03 * 0.16 * np.sin(2 * np.pi * (400e6 - 3 * F0) * t + 1.1)
+    record["vout"] = record["vout"] + alias
+    path = write_record(tmp_path / "agreement.dat", record)
+    gain = agreement.transistor_gain_db(path)
+    assert gain == pytest.approx(20 * math.log10(1.6) + sinc_db(), abs=0.01)
+    one_frame = measure.window_gain_db(t, record["vin"], record["vout"], F0,
+                                       agreement.START, FRAME)
+    assert abs(one_frame - gain) > 0.1
 
 
 @pytest.mark.parametrize("case, problem", [

@@ -20,8 +20,8 @@ DECK    = ROOT / "benches" / "agreement.sp"
 RECORD  = "agreement.dat"
 F0      = 101.5625e6
 CODE    = 8
-START   = 175e-9                # fit window, one frame of clean code-8 reads
-LENGTH  = measure.FRAME
+START   = 175e-9                # fit window of clean code-8 reads
+LENGTH  = 8 * measure.FRAME     # one beat of f0 with its third harmonic's alias
 TIMEOUT = 3600                  # seconds for the whole-circuit run
 
 INCLUDE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)['"]?\s*$""",
