@@ -131,7 +131,7 @@ def main(arguments=None):
     except (SpiceError, ValueError, OSError) as problem:
         print(f"agreement: {problem}", file=sys.stderr)
         return 1
-    print(f"Whole circuit at code {CODE}, f0 fitted over "
+    print(f"Whole circuit on transistors at code {CODE}, f0 fitted over "
           f"{START * 1e9:.1f} to {(START + LENGTH) * 1e9:.1f} ns")
     print(f"transistor_gain_db = {transistor_db:.4f}")
     print(f"transistor_cpu_s = {cpu_seconds():.1f}")
