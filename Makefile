@@ -7,10 +7,10 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# A whole-circuit run holds about 3 GB. Six runs at once cost 3.8 CPU-s a
-# simulated ns in the whole run of 02b503e, while a 40 ns run at tt beside
-# two others cost 2.7, so signoff runs at most four at once.
-JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# A whole-circuit run holds about 3 GB, so eight at once could fill the
+# machine's memory. Six at once cost 3.8 CPU-s a simulated ns in the whole
+# run of 02b503e, against 2.7 for a 40 ns run at tt beside two others.
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 .PHONY: all deps tap test signoff check clean
 

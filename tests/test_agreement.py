@@ -5,6 +5,7 @@
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -236,13 +237,8 @@ def test_block_product_adds_the_block_gains_in_db():
 
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_TEMP", "27"),
-                        ("SIGNOFF_VDD", "1.8")):
-        monkeypatch.setenv(name, str(value))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{name.lower()}.spice"
-        path.write_text("* empty\n")
-        monkeypatch.setenv(name, str(path))
+    monkeypatch.setattr(agreement, "environment",
+                        lambda: SimpleNamespace(folder=tmp_path))
     monkeypatch.setattr(agreement, "whole_circuit", lambda run, deck: 4.5)
     return monkeypatch
 
@@ -252,17 +248,20 @@ def printed(out):
             for match in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
 
 
-def test_main_fails_without_a_model(bench, capsys):
+def test_main_fails_when_the_block_runs_fail(bench, capsys):
+    def failed(run):
+        raise SpiceError("characterise.sp ran over 600 s")
+    bench.setattr(agreement, "model_figures", failed)
     assert agreement.main([]) == 1
     out, err = capsys.readouterr()
-    assert printed(out)["transistor_gain_db"] == 4.5
     assert "gain_error_db" not in out
-    assert "no model gain" in err
+    assert "ran over 600 s" in err
 
 
 def test_main_prints_the_error_and_the_blocks(bench, capsys):
     bench.setattr(agreement, "model_figures",
-                  lambda run: (4.65, {"buffer": 4.3, "rest": 0.4}))
+                  lambda run: (4.65, {"buffer": 4.3, "rest": 0.4},
+                               [("stage1_cm_v", 0.79)]))
     assert agreement.main([]) == 0
     values = printed(capsys.readouterr()[0])
     assert values["gain_error_db"] == pytest.approx(0.15)
@@ -272,7 +271,7 @@ def test_main_prints_the_error_and_the_blocks(bench, capsys):
 
 def test_main_refuses_a_model_gain_that_is_not_finite(bench, capsys):
     bench.setattr(agreement, "model_figures",
-                  lambda run: (math.nan, {"buffer": 4.3}))
+                  lambda run: (math.nan, {"buffer": 4.3}, []))
     assert agreement.main([]) == 1
     assert "not finite: model_gain_db" in capsys.readouterr()[1]
 
@@ -280,11 +279,13 @@ def test_main_refuses_a_model_gain_that_is_not_finite(bench, capsys):
 def test_main_fails_when_the_run_fails(bench, capsys):
     def failed(run, deck):
         raise SpiceError("agreement.sp: timestep too small")
+    bench.setattr(agreement, "model_figures",
+                  lambda run: (4.65, {"buffer": 4.3}, []))
     bench.setattr(agreement, "whole_circuit", failed)
     assert agreement.main([]) == 1
     out, err = capsys.readouterr()
     assert "timestep too small" in err
-    assert "transistor_gain_db" not in out
+    assert "gain_error_db" not in out
 
 
 def test_main_needs_signoff(monkeypatch, capsys):

@@ -2,13 +2,14 @@
 # agreement.py: model code-8 gain against the transistors
 # ------------------------------------------------------------------
 
+import json
 import math
 import re
 import resource
 import sys
 from pathlib import Path
 
-from tillertap import measure, spice, waves
+from tillertap import characterise, measure, model, spice, waves
 from tillertap.spice import SpiceError
 
 # ------------------------------------------------------------------
@@ -78,9 +79,13 @@ def transistor_gain_db(path):
 
 def model_figures(run):
     """The model's code-8 gain and its block gains, from block runs at the
-    same corner: (gain_db, {block: gain_db})."""
-    raise NotImplementedError("the behavioural model and its block "
-                              "characterisation are not in this tree")
+    same corner: (gain_db, {block: gain_db}, block run values)."""
+    _, values, parameters = characterise.sample(run)
+    (run.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    params = model.parameters_from(parameters)
+    blocks = model.block_gains_db(params, code=CODE)
+    blocks.pop("product")
+    return model.gain_db(params, CODE), blocks, values
 
 
 def figures(transistor_db, model_db, blocks):
@@ -97,10 +102,8 @@ def figures(transistor_db, model_db, blocks):
 # Command line
 # ------------------------------------------------------------------
 
-class Run:
-    def __init__(self, folder, header, netlist, temp, vdd):
-        self.folder, self.header, self.netlist = Path(folder), header, netlist
-        self.temp, self.vdd = temp, vdd
+def environment():
+    return characterise.environment()
 
 
 def whole_circuit(run, deck=DECK):
@@ -122,35 +125,27 @@ def main(arguments=None):
         return 2
     deck = Path(arguments[0]) if arguments else DECK
 
-    # transistors
+    # Every figure is computed and checked before any is printed.
     try:
-        run = Run(*spice.signoff_environment())
+        run = environment()
+        model_db, blocks, block_values = model_figures(run)
         transistor_db = whole_circuit(run, deck)
-        if not math.isfinite(transistor_db):
-            raise SpiceError(f"transistor gain is {transistor_db}")
-    except (SpiceError, ValueError, OSError) as problem:
-        print(f"agreement: {problem}", file=sys.stderr)
-        return 1
-    print(f"Whole circuit on transistors at code {CODE}, f0 fitted over "
-          f"{START * 1e9:.1f} to {(START + LENGTH) * 1e9:.1f} ns")
-    print(f"transistor_gain_db = {transistor_db:.4f}")
-    print(f"transistor_cpu_s = {cpu_seconds():.1f}")
-
-    # model, from block runs at the same corner
-    try:
-        model_db, blocks = model_figures(run)
         values = figures(transistor_db, model_db, blocks)
-        bad = [name for name, value in values if not math.isfinite(value)]
+        bad = [name for name, value in block_values + values
+               if not math.isfinite(value)]
         if bad:
             raise SpiceError(f"not finite: {', '.join(bad)}")
-    except NotImplementedError as missing:
-        print(f"agreement: no model gain: {missing}", file=sys.stderr)
-        return 1
     except (SpiceError, ValueError, OSError) as problem:
         print(f"agreement: {problem}", file=sys.stderr)
         return 1
 
-    for name, value in values[1:]:
+    print("Block runs of the model's parameters at this corner")
+    for name, value in block_values:
+        print(f"{name} = {value:.4f}")
+    print(f"Whole circuit on transistors at code {CODE}, f0 fitted over "
+          f"{START * 1e9:.1f} to {(START + LENGTH) * 1e9:.1f} ns; model "
+          f"gain from its parameters, noise off")
+    for name, value in values:
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
