@@ -12,7 +12,9 @@ ff_hot and their operating points at the crossed corners (R16 to R21). The
 stage-3 auto-zero that answered R16 and R17 was reviewed in the same way, from
 the specification, the plan and the changed recombiner and clock netlists,
 with small simulations on stand-in loads at tt, ss_cold, ff_hot and two
-crossed corners (R22 to R24). Each finding is kept below with its failing
+crossed corners (R22 to R24). A reading of the corners work and of its whole
+sign-off run added R25 to R31, on the characterisation that feeds the model,
+the cost of CI, power and the third harmonic. Each finding is kept below with its failing
 case, its severity, the fix taken, and the bench or run that shows it. No
 limit of the specification was eased for any of them.
 
@@ -205,7 +207,8 @@ pending is on ``signoff/pending`` with its reason.
    * - R20
      - minor
      - Stage 1 draws about 10 mW at tt against a 6 mW allocation.
-     - None needed for the limit: the tap draws well under 50 mW at tt.
+     - None needed for the limit at first. The tap now draws 47.4 mW at tt
+       against 50 mW and 109 mW at ff_hot (R29).
      - ``hold`` power at tt.
    * - R21
      - minor
@@ -237,8 +240,75 @@ pending is on ``signoff/pending`` with its reason.
      - minor
      - The sixteen reset sources run all the time, so stage 3 draws about
        4.1 mW at tt against the plan's 1 mW (2.9 mW before the change).
-     - None needed for the limit: the tap draws well under 50 mW.
+     - None taken. The tap draws 47.4 mW at tt against 50 mW and 109 mW at
+       ff_hot (R29).
      - ``hold`` power at tt.
+   * - R25
+     - serious
+     - Stage 2 was taken from operating points with the cap node driven
+       (read gain 0.93 at tt), while a written, held and floating cap read
+       through its inverter gives 1.06, so block gains multiplied to +3.3,
+       +5.0 and -0.8 dB against the tap's +4.5, +7.6 and +0.6 dB.
+     - The spurs bench (``tillertap/characterise.py``) writes, holds and
+       reads each path's cap in a transient with the real clocks, drive
+       gates and load, and moves the 64 caps' operating points by that
+       transient's line.
+     - ``agreement`` at three corners (model_gain).
+   * - R26
+     - serious
+     - The first stage-3 reads of paths 1 to 4 fell within a frame of the
+       latch state given by ``.ic``, which left a fixed -0.6 to +1.3 %
+       pattern on the per-path gains, and each row took path 0 or cap 0
+       alone.
+     - A lead-in frame before every reading, and each mismatch figure the
+       rms over all eight paths or all 64 caps of a sample, the mean over
+       the ten seeds judged, so that a systematic pattern stays in the row.
+     - ``spurs`` rows; ``agreement`` prints the spread with mismatch off at
+       each corner.
+   * - R27
+     - moderate
+     - Stage 3 was fed from 1 kohm with no read cap and averaged late in its
+       slot, while the read path settles with a time constant near 1.3 ns
+       at ss_cold.
+     - Stage 3 is fed from each path's own read path (a bank cut down to
+       the cap in use, its loads and every parasitic capacitance) and
+       averaged over the whole E3 high time, whose width and centre go to
+       the model.
+     - ``spurs`` and ``agreement`` at ss_cold.
+   * - R28
+     - minor
+     - The start-up bench did not watch vbr, which settles last at
+       ss_cold.
+     - vbr, the dump node and bn3 are watched.
+     - ``startup`` at three corners.
+   * - R29
+     - moderate
+     - Stage 1 draws 4.5 times the vref replica's trip current, so the tap
+       takes 47.4 mW at tt against 50 mW and 109 mW at ff_hot. R20 and R24
+       had said it drew well under the limit.
+     - R20 and R24 corrected. A stage-1 current set apart from V_M is the
+       next change to the circuit.
+     - ``hold`` power at tt; pending.
+   * - R30
+     - serious
+     - The whole CI run took 192 to 230 CPU-minutes before the agreement
+       and spurs benches, so on a two-core machine it would pass its 120
+       minutes.
+     - Stage-1 fault and start-up fault aimed at single runs. The edges
+       of a frame were counted and the selects moved onto the phase edge,
+       which added time points (note "Step control of the whole-circuit
+       benches", section 6). Not met: the characterisation costs about
+       340 CPU-s a sample and the agreement run 340 ns.
+     - CPU time of each whole ``.ci/run``; pending (ci_time, spurs_time).
+   * - R31
+     - serious
+     - A full-scale f0 tone's third harmonic folds to 95.3 MHz at -31.6 dBc
+       at ss_cold (-40.3 dBc at tt), which alone takes SFDR below 36 dBc.
+       Stage 3 makes most of it, stage 1 is still settling at ss_cold.
+     - The model takes each stage's cubic term from the characterisation
+       at full scale and shows the miss. The repair of stage 3 and stage 1
+       is the next change to the circuit.
+     - ``spurs`` sfdr at ss_cold; pending.
 
 2. Outcome of the covering runs
 ------------------------------

@@ -119,3 +119,31 @@ A larger abstol (1 nA) and vntol (10 uV) cut the Newton iterations of a
 by 6 %. Neither was taken up. A tap run without the sequencer took 4.2
 iterations a time point against 4.3 with it, so the cosimulated logic is
 not what sets the iteration count.
+
+6. Edges of a frame
+-------------------
+
+A 40 ns run of the hold deck at tt (schematic with the extracted bank, two
+other whole-circuit runs on the machine) took 672 time points after 10 ns,
+22.4 a simulated ns, in 200 s: 58 s to read the netlist, about 50 s for the
+operating point and 109 s of transient. Counted by their place in the 2.5 ns
+slot, 10 points fall within 100 ps of each phase fall and 9.5 after each
+phase rise, 7 follow the selects, which the sequencer changes 110 to 435 ps
+after the rise, and the flat top of the slot takes one point per 100 ps,
+the step limit.
+
+============================================== ============ ==============
+Change                                         Points a ns  Transient (s)
+============================================== ============ ==============
+as the benches run                             22.4         109
+no select edges (sequencer not loaded)         21.2         110
+selects with 50 ps edges on the phase rise     24.8         119
+the same with a step limit of 200 ps           22.9         111
+============================================== ============ ==============
+
+The select edges cost about one point a ns. Moving them onto the phase edge
+added points, because the faster edge sets smaller steps than the 300 ps
+one it replaced, and a larger step limit traded fewer points for more
+rejected ones. Neither was taken up. A frame holds no edge that no figure
+needs: the phases sample and enable, and each select change is a pointer
+step that the next read uses.
