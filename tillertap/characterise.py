@@ -2,12 +2,9 @@
 # characterise.py: paths, caps and model parameters of the tap
 # ------------------------------------------------------------------
 
-import json
 import math
 import os
 import re
-import resource
-import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -1195,41 +1192,7 @@ def evaluate(run, found):
     return figures, values + extra, parameters
 
 
-# ------------------------------------------------------------------
-# Command line
-# ------------------------------------------------------------------
-
 def environment():
     folder, header, netlist, temp, vdd = spice.signoff_environment()
     return Run(folder, header, netlist, temp, vdd,
                os.environ.get("SIGNOFF_CORNER", "unknown"))
-
-
-def main():
-    # Every figure is computed and checked before any is printed.
-    try:
-        run = environment()
-        figures, values, parameters = sample(run)
-        bad = [name for name, value in figures + values
-               if not math.isfinite(value)]
-        if bad:
-            raise SpiceError(f"not finite: {', '.join(bad)}")
-        (run.folder / "parameters.json").write_text(
-            json.dumps(parameters, indent=1) + "\n")
-    except (SpiceError, ValueError, OSError) as problem:
-        print(f"characterise: {problem}", file=sys.stderr)
-        return 1
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("Deviations from the mean of their group within this sample; "
-          "offsets referred to the tap input")
-    for name, value in values:
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -79,7 +79,7 @@ def main():
     print("Transistor block figures of this sample; offsets referred to the "
           "tap input")
     for name, value in values:
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for name, value in figures:
         print(f"{name} = {value:.4f}")
