@@ -317,6 +317,8 @@ The table gives what the covering benches showed in the whole run of
 ``.ci/run`` on commit 2b57680, on the schematic with the extracted bank, at
 tt, ss_cold and ff_hot, and in the runs named where they were made outside
 CI. The crossed corners were run by ``make crossed`` on the same circuit.
+R25 to R31 cite the whole run of commit a4a520c, on the same circuit with
+the spurs and agreement benches added.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +339,8 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
        at tt, ss_cold and ff_hot, and the tap's burst error at ss_cold is
        -32.1 dB.
    * - R5
-     - Start-up settles in 692, 668 and 616 ns, and within 1000 ns at seven
+     - Start-up settles in 692, 668 and 616 ns (692, 770 and 630 ns in the
+       run of a4a520c, which also watches vbr), and within 1000 ns at seven
        of the eight crossed corners (1030 ns at ff, 105 C, 1.98 V with res
        and cap high, on the pending list). The band gains are flat within
        1.52 dB at every corner.
@@ -370,10 +373,13 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
      - The path offset sigma fell from 6.02 and 6.19 mV at tt and ff_hot to
        1.27, 1.08 and 1.30 mV at the three corners with the larger reset
        sources of R22, still above 1.0 mV (on the pending list, three
-       attempts recorded).
+       attempts recorded). Taken over all eight paths in the spurs bench
+       of a4a520c it is 1.16 mV at tt and 1.22 mV at ff_hot.
    * - R17
      - The path gain sigma is 0.52, 1.15 and 0.47 %: met at tt and ff_hot,
-       missed at ss_cold (on the pending list).
+       missed at ss_cold (on the pending list). Over all eight paths in the
+       spurs bench of a4a520c it is 0.56, 2.31 and 0.40 %, the ss_cold
+       figure with the characterisation's pattern of R26 in it.
    * - R18
      - The noise estimate at 105 C is 0.363, 0.304 and 0.415 mV, within the
        1.0 mV limit at each corner's process and supply, with the reset term
@@ -384,7 +390,7 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
        path's first reset (note "Stage-3 pair inside the auto-zero").
    * - R20
      - Power at tt is 47.4 mW against 50 mW, most of it in stage 1 at 4.5
-       times the enlarged stage-2 inverter.
+       times the enlarged stage-2 inverter, and 109 mW at ff_hot.
    * - R21
      - The slot error at ff_hot fell from 0.91 to 0.75 % with the gate wire
        estimate and the plate order in place, on the back-end testbench.
@@ -397,7 +403,46 @@ CI. The crossed corners were run by ``make crossed`` on the same circuit.
      - The noise bench's reset term is 181 uV at the gates and 202 uV at the
        input at tt and 105 C (noise bench run outside CI).
    * - R24
-     - Power at tt is 47.4 mW against 50 mW.
+     - Power at tt is 47.4 mW against 50 mW, and 109 mW at ff_hot.
+   * - R25
+     - Written, held and read in the transient, a cap reads with a gain of
+       1.054 at tt against 0.973 for its driven operating point. The model
+       built on the characterisation reads its code-8 gain 0.173 and
+       0.178 dB above the whole circuit's at tt and ff_hot, and 0.574 dB
+       above at ss_cold (model_gain, pending), where the whole circuit is
+       still drifting and the characterisation carries the pattern of R26.
+   * - R26
+     - With mismatch off the per-path gain spread is 0.59, 3.88 and 0.85 %
+       and the offset spread 0.010, 9.43 and 0.024 mV at tt, ss_cold and
+       ff_hot (agreement bench). The spread follows the order of the
+       characterisation's levels, not the circuit: at ss_cold stage 1 does
+       not settle from a two-full-scale step within its write window (note
+       "Characterisation figures that follow the order of the levels").
+       Not fixed, since it needs more frames in an already costly
+       transient.
+   * - R27
+     - The E3 pulse is 2.536, 2.533 and 2.536 ns wide, centred 1.548,
+       1.646 and 1.502 ns into its slot, and 7.7, 7.7 and 7.1 % of the slot
+       before settles into each read. Both go to the model.
+   * - R28
+     - Start-up settles in 692, 770 and 630 ns; vbr settles at 656, 696
+       and 630 ns.
+   * - R29
+     - The hold bench reads 47.4 mW at tt, 14.9 mW at ss_cold and
+       109.4 mW at ff_hot.
+   * - R30
+     - The whole run took 386.9 CPU-minutes and 77.1 minutes on 8 cores,
+       against 200 CPU-minutes: spurs about 150 (283 to 296 CPU-s a sample)
+       and agreement about 77 (a 340 ns record, note "Agreement bench: fit
+       window and the drift at ss_cold"). Pending.
+   * - R31
+     - The model's SFDR, worst of ten seeds, is 40.96, 19.19 and 45.29 dBc
+       at tt, ss_cold and ff_hot. At tt and ff_hot the third harmonic at
+       95.3 MHz leads (-42.4 and -46.3 dBc in the first seed). At ss_cold
+       a path-gain image at 1.5625 MHz from the pattern of R26 leads
+       (-19.4 dBc), and the model's third harmonic there, -48.8 dBc, does
+       not follow the whole tap's -31.6 dBc, because the cubic terms at
+       ss_cold carry the same pattern. Pending.
 
 3. Checks that found nothing
 ----------------------------

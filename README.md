@@ -64,11 +64,13 @@ and the two sides mirrored about the array's axis.
 ### 2.1 Rows of the specification
 
 The figures below come from one whole run of `.ci/run` on a clean clone of
-commit 2b57680 (`signoff run` of `signoff/bank.toml` and
+commit a4a520c (`signoff run` of `signoff/bank.toml` and
 `signoff/tiller_tap.toml`) on this kind of machine with 8 cores. Every block
 is simulated from its schematic with estimated wire loads, except the
 stage-2 bank, whose drawn layout is extracted (capacitance only) and
-simulated in all eight paths. No figure of the model exists yet. Corners are
+simulated in all eight paths. The sfdr and offset_tones figures come from
+the model, fed by transistor block runs of the same corner and seed, and
+model_gain compares the model with a whole-circuit run. Corners are
 tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot
 (1.98 V, 105 C, res and cap low). Noise is taken at 105 C at each corner's
 process and supply.
@@ -82,10 +84,13 @@ process and supply.
 | band flatness (dB) | ≤ 2.5 | 1.45 | 1.28 | 1.52 | met |
 | noise at 105 C, estimate (mV rms) | ≤ 1.0 | 0.363 | 0.304 | 0.415 | met |
 | power (mW) | ≤ 50 | 47.4 | | | met |
-| startup settling (ns) | ≤ 1000 | 692 | 668 | 616 | met |
+| startup settling (ns) | ≤ 1000 | 692 | 770 | 630 | met |
 | stability, worst phase margin (deg) | ≥ 45 | 89.3 | 94.4 | 91.1 | met |
 | sequencer failures, unknown outputs | 0, 0 | 0, 0 | | | met (Icarus) |
-| sfdr, offset_tones, model_gain | | | | | not built (model) |
+| sfdr, model, worst of 10 seeds (dBc) | ≥ 36 | 40.96 | 19.19 | 45.29 | missed at ss_cold |
+| offset_tones, model, worst of 10 seeds (dBc) | ≤ -30 | -35.38 | -27.27 | -34.78 | missed at ss_cold |
+| model_gain, model less transistors (dB) | ±0.3 | +0.173 | +0.574 | +0.178 | missed at ss_cold |
+| sfdr_stretch, model (dBc) | ≥ 42 | 40.96 | 19.19 | 45.29 | stretch, missed at tt and ss_cold |
 | setup_slack, hold_slack, route | | | | | not built (flow) |
 
 At tt the tap delays codes 8, 4 and 1 by 161.960, 81.950 and 21.949 ns, a
@@ -116,36 +121,63 @@ tt, ss_cold and ff_hot, and its layout fault caught. The cell is 202.8 µm by
 | slot_error, stage 3 (%) | ≤ 1 | 0.53 | 0.79 | 0.33 | met |
 | out_cm (V) | 0.8 to 1.0 | 0.896 | 0.891 | 0.907 | met |
 | load_offset after auto-zero, sigma of 10 seeds (mV) | ≤ 0.4 | 0.064 | | | met |
+| sfdr_nominal, model, mismatch off (dBc) | ≥ 36 | 41.73 | | | met |
+| startup_typical (ns) | ≤ 1000 | 692 | | | met |
 
-### 2.3 Mismatch
+The planted faults of `signoff/tiller_tap.toml` were all caught in that
+run: the read pointer without its + 1 (sequencer bench), a self-biased
+load's input tied to the supply (startup_typical) and path 3's stage-1
+diode load at half width, which took sfdr_nominal from 41.7 to 21.2 dBc
+in a spurs run of the patched copy at tt outside CI.
 
-The mismatch bench of the same run gives the sigma over ten fixed seeds at
-each corner, on the schematic with the extracted bank. Each figure is one
-path's or one cap's deviation from the mean of its eight in a sample, scaled
-by √(8/7).
+### 2.3 Mismatch and spurs
+
+The spurs bench of the same run characterises every path and cap of one
+mismatch sample as the tap reads it (`tillertap/characterise.py`), at ten
+fixed seeds a corner, on the schematic with the extracted bank. Each
+figure is the rms over all eight paths, or all 64 caps, of each one's
+deviation from the mean of its group in the sample, scaled by √(8/7), and
+the row takes the mean over the ten seeds. A pattern that every sample
+shares therefore stays in the figure.
 
 | Row | Budget | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| path_gain (%) | ≤ 0.7 | 0.52 | 1.15 | 0.47 | missed at ss_cold |
-| path_offset, at the input (mV) | ≤ 1.0 | 1.27 | 1.08 | 1.30 | missed |
-| cap_offset, at the input (mV) | ≤ 2.0 | 1.30 | 0.95 | 1.45 | met |
-| cap_gain (%) | ≤ 1.5 | 0.25 | 1.20 | 0.11 | met |
-| skew (ps) | ≤ 10 | 2.48 | 5.06 | 1.62 | met |
+| path_gain (%) | ≤ 0.7 | 0.56 | 2.31 | 0.40 | missed at ss_cold |
+| path_offset, at the input (mV) | ≤ 1.0 | 1.16 | 3.61 | 1.22 | missed |
+| cap_offset, at the input (mV) | ≤ 2.0 | 1.16 | 0.98 | 1.34 | met |
+| cap_gain (%) | ≤ 1.5 | 0.30 | 1.11 | 0.14 | met |
+| skew (ps) | ≤ 10 | 2.00 | 4.16 | 1.29 | met |
 
-The stage-3 pair is inside the auto-zero, the stage-2 family and stage 1
-were enlarged (stage-2 NMOS 9 µm², PMOS stack 9.6 µm²), and the stage-3
-reset sources are 160/4, which brought the path offset from 6.0 mV to 1.1
-to 1.3 mV and met the cap rows. Stage 1 now sets what is left: path 0's
-stage-1 offset alone has a sigma of 1.07 to 1.25 mV over the same seeds,
-and more of its area or current meets the hold-node time constant and the
-power limit. The three attempts and their figures are in
-`doc/notes/path-mismatch-attempts.rst`, and both rows stand on
-`signoff/pending`.
+With mismatch off the same bench gives a path gain spread (largest less
+smallest) of 0.59, 3.73 and 0.78 % and a path offset spread of 0.010, 9.80
+and 0.040 mV at tt, ss_cold and ff_hot. The spread follows the order in
+which the bench's transient steps each path through its four levels, not
+the circuit: at ss_cold stage 1 has not settled by the close of its write
+window, so a path stepped from +1 to -1 full scale remembers the step
+(note "Characterisation figures that follow the order of the levels"). The
+ss_cold mismatch figures and spurs carry that pattern. At tt and ff_hot
+the path offset, 1.16 and 1.22 mV, is set by stage 1 as before (three
+attempts in `doc/notes/path-mismatch-attempts.rst`).
+
+The model (`tillertap/model.py`) takes each path's sampling instant, gain,
+offset and cubic term, each cap's gain and offset, the droop, the kT/C of
+the three sampling events, each path's E3 pulse width and centre, and the
+input buffer's and driver's f0 gain and cubic term from those runs, and
+gives the spectrum of 4096 output slots (1040 cycles of f0) at every code.
+SFDR leaves aside the lines at multiples of 6.25 MHz, which the offset
+tones row judges. At tt and ff_hot the largest spur is the third harmonic,
+folded to 95.3 MHz (-42.4 and -46.3 dBc in the first seed at code 8). At
+ss_cold it is a path-gain image at 1.5625 MHz (-19.4 dBc), from the
+pattern above, while the model's third harmonic there is -48.8 dBc against
+the -31.6 dBc that a whole-tap tone run gives (design review R31): the
+cubic terms at ss_cold are distorted by the same level order. A sample of
+the spurs bench takes 283, 296 and 289 CPU-s on average at tt, ss_cold and
+ff_hot, against the 90 CPU-s aimed at.
 
 ### 2.4 Stage currents and gains
 
-The front-end and back-end benches of the same run print each stage's
-current and small-signal gain at f0.
+The front-end and back-end benches of the whole run of 2b57680, on the same
+circuit, printed each stage's current.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -155,17 +187,36 @@ current and small-signal gain at f0.
 | stage-2 inverter current (µA) | 196 | 19 | 501 |
 | stage-3 tail current (µA) | 230 | 223 | 226 |
 | driver current (mA) | 2.55 | 2.28 | 2.85 |
-| input buffer gain (dB) | +4.34 | +4.38 | +4.33 |
-| stage-1 gain (dB) | -1.13 | +0.77 | -2.74 |
-| stage-2 gain (dB) | -0.36 | -2.21 | -0.91 |
-| coupling cap (dB) | -0.91 | -0.79 | -1.04 |
-| coupling, stage 3 and driver (dB) | +1.33 | +2.84 | -0.45 |
+
+The agreement bench of the run of a4a520c gives each block's f0 gain as
+the tap reads it, from the spurs characterisation without mismatch at full
+scale: stage 2 from a written, held and floating cap read through its
+inverter into the load, stage 3 averaged over its whole E3 slot, and the
+pulse term the output's zero-order hold with each path's E3 width. Their
+product sits 0.1 to 0.7 dB from the model's gain, because the model also
+takes the cubic terms at full scale.
+
+| Block gain at f0 (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input buffer | +4.33 | +4.36 | +4.31 |
+| stage 1 | -1.09 | +1.00 | -2.70 |
+| stage 2 | +0.46 | -0.15 | -0.14 |
+| stage 3 | -0.86 | -0.01 | -2.02 |
+| driver | +1.84 | +2.16 | +1.33 |
+| output pulse | -0.85 | -0.85 | -0.84 |
+| product | +3.83 | +6.51 | -0.06 |
+| model, code 8, full scale | +3.62 | +7.19 | -0.19 |
+| whole circuit, code 8, full scale | +3.44 | +6.61 | -0.37 |
 
 The gains differ from the plan's table (input buffer -1 dB, stages 1 and 2
-at 0 dB, stage 3 with the driver +2 dB), and the tap gain spans +0.6 to
-+7.3 dB over the corners against the plan's 0 ± 3 dB. The noise estimate
-refers every term through these measured gains. The gain table stays on
-`signoff/pending`.
+at 0 dB, stage 3 with the driver +2 dB), and the whole circuit's code-8
+gain with its hold spans -0.4 to +6.6 dB over the corners against the
+plan's 0 ± 3 dB, so the gain table
+stays on `signoff/pending`. At ss_cold the whole circuit is still drifting
+when the agreement bench fits it (note "Agreement bench: fit window and the
+drift at ss_cold"), and the characterisation there carries the pattern of
+its level order, so the model reads 0.57 dB high, outside the ±0.3 dB of
+the model_gain row.
 
 ### 2.5 Crossed corners
 
@@ -265,7 +316,8 @@ with 1 pF and 2 kΩ per side.
 | frontend | input buffer and the samplers of all eight paths with the real clocks, path 0 with its bank and drive, the others with the bank's input load | project rows for review items R1, R2, R9 |
 | backend | recombiner and driver with the real clocks, read steps timed as a bank's, stage currents and gains | project rows for review items R6, R8 |
 | load_offset | one bank and its stage-3 inputs with mismatch, ten seeds at tt: the load offset left at the stage-3 gates after the auto-zero | load_offset (R11) |
-| mismatch | command bench (`tillertap/mismatch.py`), ten seeds a corner: stage-2 operating points of every cap of eight banks and one 62.5 ns transient of the samplers, clocks, recombiner and driver, stage 1 sampled after a lead-in frame | path_gain, path_offset, cap_offset, cap_gain, skew |
+| spurs | command bench (`tillertap/spurs.py`, `tillertap/characterise.py`), ten seeds a corner and one run without mismatch at tt: the 64 caps' operating points, one 124 ns transient of the samplers, each path's read path (its cap in use, loads and parasitics), the clocks, recombiner and driver at four levels after a lead-in frame, and f0 tone runs of the input buffer and driver; the model (`tillertap/model.py`) then gives the spectrum of 4096 output slots at codes 1 to 8 | sfdr, offset_tones, sfdr_stretch, sfdr_nominal, path_gain, path_offset, cap_offset, cap_gain, skew |
+| agreement | command bench (`tillertap/agreement.py`): the spurs characterisation without mismatch gives the model's code-8 gain and each block's gain; a 340 ns whole-circuit run at code 8 on an f0 tone gives the transistors' gain over eight frames | model_gain |
 | bank_rw | `bank.toml`: the drawn bank writes eight levels on both sides and reads them back at code 8 through its load into a stage-3 input | read_error |
 
 The measurements (delay by cross-correlation, burst error against the
@@ -274,34 +326,35 @@ in the Python package `tillertap`, with tests in `tests/`.
 
 ## 6. Run times
 
-The run times below are the wall times of each ngspice run in the whole
-`.ci/run` of commit 2b57680 on 8 cores, where signoff runs six simulations
-at once (`make signoff` sets `-j`) and each takes one thread, so each is
-close to its CPU time on a loaded machine.
+The whole `.ci/run` of commit a4a520c, from a clean clone with an empty
+HOME on 8 cores, where signoff runs six simulations at once (`make signoff`
+sets `-j`), took 77.1 minutes of wall time and 386.9 minutes of CPU time
+(23,015 s user and 199 s system), against the 200 CPU-minutes within which a
+two-core machine would finish in CI's 120 minutes. The commands print their
+own CPU time, and the table gives it with the earlier whole runs' figures
+for the plain decks, whose circuits and records have not changed.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| tap, 284 ns, extracted bank | 1130 s | 1192 s | 1024 s |
-| hold, 200 ns, extracted bank | 819 s | 947 s | 743 s |
-| band, 115 ns, extracted bank | 561 s | 625 s | 454 s |
-| frontend, 100 ns, one bank | 105 s | 106 s | 107 s |
-| startup, 2.5 µs | 146 s | 150 s | 129 s |
-| backend, 100 ns | 157 s | 175 s | 156 s |
-| mismatch, ten samples | 77 CPU-s a sample on average over the thirty | | |
-| stability | 21 s | 23 s | 17 s |
-| load_offset, ten samples | about 11 s a sample | | |
+| Bench | Runs | CPU time |
+|---|---|---|
+| spurs, characterisation and model | 31 | 283, 296 and 289 CPU-s a sample on average at tt, ss_cold and ff_hot |
+| agreement, characterisation and a 340 ns whole-circuit run | 3 | 1558, 1562 and 1459 CPU-s |
+| tap, 284 ns, extracted bank | 3 | 1130, 1192 and 1024 s (run of 2b57680) |
+| hold, 200 ns, extracted bank | 3 | 819, 947 and 743 s (run of 2b57680) |
+| band, 115 ns, extracted bank | 3 | 561, 625 and 454 s (run of 2b57680) |
+| frontend, backend, startup, stability | 12 | 17 to 175 s each (run of 2b57680) |
+| load_offset | 10 | about 11 s a sample |
 
-The whole `.ci/run`, from a clean clone with an empty HOME, took 36.6
-minutes of wall time and 198.9 minutes of CPU time (11,785 s user and 147 s
-system), against 150 CPU-minutes aimed at and 45 minutes of wall time at
-most. A second whole run, of commit 02b503e (the same circuit and benches),
-gave the same figures in 35.3 minutes and 191.6 CPU-minutes. The run before
-these benches were shortened took 44.6 minutes and
-307 CPU-minutes with eight simulations at once. Each whole-circuit run costs
-about 3.8 CPU-s a simulated nanosecond with the extracted bank in all eight
-paths, plus about 100 s to read the netlist and find the operating point
-(note "Step control of the whole-circuit benches"). The CPU time and the
-mismatch bench's 77 CPU-s a sample, against the minute aimed at, stand on
+The spurs and agreement benches take about 230 of the 387 CPU-minutes. A
+spurs sample spends 259 s in the 124 ns transient of eight read paths,
+51 s in the 64 caps' operating points and 31 s in the tone runs (note
+"Characterisation transient too slow to read with eight extracted
+banks"), and the agreement bench needs eight frames of code-8 output to
+hold one beat of the third harmonic's alias (note "Agreement bench: fit
+window and the drift at ss_cold"). Each whole-circuit run costs about 3.8
+CPU-s a simulated nanosecond with six at once, plus about 100 s to read
+the netlist and find the operating point; the edges of a frame were
+counted and none could go (note "Step control of the whole-circuit
+benches", section 6). The CPU time and the spurs bench's cost stand on
 `signoff/pending`.
 
 ## 7. Documents
