@@ -321,8 +321,13 @@ with 1 pF and 2 kΩ per side.
 | bank_rw | `bank.toml`: the drawn bank writes eight levels on both sides and reads them back at code 8 through its load into a stage-3 input | read_error |
 
 The measurements (delay by cross-correlation, burst error against the
-zero-order-held delayed input, tone gains by sine fit, flatness and power) are
-in the Python package `tillertap`, with tests in `tests/`.
+zero-order-held delayed input, tone gains by sine fit, flatness and power),
+the characterisation and the behavioural model (`tillertap/model.py`) are
+in the Python package `tillertap`, with tests in `tests/`. The model's
+tests check each term against its known answer: one path 1 % high gives
+images at f0 + k × 50 MHz at -58.1 dBc before the hold, a skew gives an
+image in quadrature to the gain image, a cubic term gives its third
+harmonic at 95.3125 MHz at k3 A²/4, and droop scales with the code.
 
 ## 6. Run times
 
@@ -359,6 +364,6 @@ benches", section 6). The CPU time and the spurs bench's cost stand on
 
 ## 7. Documents
 
-- `doc/design_review.rst`: the reviews of the plan, of the first circuit and of the change to the stage levels, each finding with its fix and covering bench.
+- `doc/design_review.rst`: the reviews of the plan, of the first circuit, of the change to the stage levels and of the corners work, each finding with its fix and covering bench.
 - `doc/notes/`: one note per design failure met, with cause and fix, and the bank's floorplan (`bank-layout.rst`).
 - `doc/bank_layout.png`: the drawn bank, made by `make layout-png` (`layout/plot.py`).
