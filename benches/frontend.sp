@@ -48,7 +48,8 @@ rsn   sn    inn    50
 * ------------------------------------------------------------------
 xbias ibias vbn vbp vsup 0 bias
 xvref vm vm vsup 0 vref
-xin   inp inn bp bn vm vbn vbp vbuf 0 input_buffer
+xin   inp inn bp bn vcm vbp vbuf 0 input_buffer
+xrail vh vrep vrep vcm vsup 0 stage1_rail
 cwbp  bp    0      60f
 cwbn  bn    0      60f
 
@@ -72,7 +73,7 @@ xclk
 * caps stay idle. The windows from the clocks do the gating.
 
 * path 0
-xs0   bp bn sck0 s1p0 s1n0 vsup 0 sampler
+xs0   bp bn sck0 s1p0 s1n0 vh vsup 0 sampler
 cws0  sck0 0 20f
 xd0
 + vsup 0 0 0 0 0 0 0
@@ -96,7 +97,7 @@ xb0
 * taken on path 0.
 
 * path 1
-xs1   bp bn sck1 s1p1 s1n1 vsup 0 sampler
+xs1   bp bn sck1 s1p1 s1n1 vh vsup 0 sampler
 cws1  sck1 0 20f
 cl1p1 s1p1 0 50f
 cl1n1 s1n1 0 50f
@@ -104,7 +105,7 @@ cww1  ww1  0 50f
 cwr1  wr1  0 80f
 
 * path 2
-xs2   bp bn sck2 s1p2 s1n2 vsup 0 sampler
+xs2   bp bn sck2 s1p2 s1n2 vh vsup 0 sampler
 cws2  sck2 0 20f
 cl1p2 s1p2 0 50f
 cl1n2 s1n2 0 50f
@@ -112,7 +113,7 @@ cww2  ww2  0 50f
 cwr2  wr2  0 80f
 
 * path 3
-xs3   bp bn sck3 s1p3 s1n3 vsup 0 sampler
+xs3   bp bn sck3 s1p3 s1n3 vh vsup 0 sampler
 cws3  sck3 0 20f
 cl1p3 s1p3 0 50f
 cl1n3 s1n3 0 50f
@@ -120,7 +121,7 @@ cww3  ww3  0 50f
 cwr3  wr3  0 80f
 
 * path 4
-xs4   bp bn sck4 s1p4 s1n4 vsup 0 sampler
+xs4   bp bn sck4 s1p4 s1n4 vh vsup 0 sampler
 cws4  sck4 0 20f
 cl1p4 s1p4 0 50f
 cl1n4 s1n4 0 50f
@@ -128,7 +129,7 @@ cww4  ww4  0 50f
 cwr4  wr4  0 80f
 
 * path 5
-xs5   bp bn sck5 s1p5 s1n5 vsup 0 sampler
+xs5   bp bn sck5 s1p5 s1n5 vh vsup 0 sampler
 cws5  sck5 0 20f
 cl1p5 s1p5 0 50f
 cl1n5 s1n5 0 50f
@@ -136,7 +137,7 @@ cww5  ww5  0 50f
 cwr5  wr5  0 80f
 
 * path 6
-xs6   bp bn sck6 s1p6 s1n6 vsup 0 sampler
+xs6   bp bn sck6 s1p6 s1n6 vh vsup 0 sampler
 cws6  sck6 0 20f
 cl1p6 s1p6 0 50f
 cl1n6 s1n6 0 50f
@@ -144,7 +145,7 @@ cww6  ww6  0 50f
 cwr6  wr6  0 80f
 
 * path 7
-xs7   bp bn sck7 s1p7 s1n7 vsup 0 sampler
+xs7   bp bn sck7 s1p7 s1n7 vh vsup 0 sampler
 cws7  sck7 0 20f
 cl1p7 s1p7 0 50f
 cl1n7 s1n7 0 50f
@@ -156,9 +157,15 @@ cwr7  wr7  0 80f
 * ------------------------------------------------------------------
 
 * The hold nodes and bank caps float at the operating point, which
-* leaves them near ground. They start at mid-supply, as if written
-* with no input, and the latches start as in slot 7.
-.ic v(xs0.hp)={vdd/2} v(xs0.hn)={vdd/2} v(xs1.hp)={vdd/2} v(xs1.hn)={vdd/2} v(xs2.hp)={vdd/2} v(xs2.hn)={vdd/2} v(xs3.hp)={vdd/2} v(xs3.hn)={vdd/2} v(xs4.hp)={vdd/2} v(xs4.hn)={vdd/2} v(xs5.hp)={vdd/2} v(xs5.hn)={vdd/2} v(xs6.hp)={vdd/2} v(xs6.hn)={vdd/2} v(xs7.hp)={vdd/2} v(xs7.hn)={vdd/2}
+* leaves them near ground. The hold nodes start near the held common
+* mode (0.55 to 0.65 V over the corners) and the bank caps at
+* mid-supply, as if written with no input, and the latches start as in
+* slot 7. From mid-supply, the hold nodes drew four times the rail's
+* feed until each path had tracked once, and the rail took four frames
+* to recover.
+.param hold_start = 0.6
+.ic v(xs0.hp)={hold_start} v(xs0.hn)={hold_start} v(xs1.hp)={hold_start} v(xs1.hn)={hold_start} v(xs2.hp)={hold_start} v(xs2.hn)={hold_start} v(xs3.hp)={hold_start} v(xs3.hn)={hold_start}
+.ic v(xs4.hp)={hold_start} v(xs4.hn)={hold_start} v(xs5.hp)={hold_start} v(xs5.hn)={hold_start} v(xs6.hp)={hold_start} v(xs6.hn)={hold_start} v(xs7.hp)={hold_start} v(xs7.hn)={hold_start}
 .ic v(xb0.cp0)={vdd/2} v(xb0.cp1)={vdd/2} v(xb0.cp2)={vdd/2} v(xb0.cp3)={vdd/2} v(xb0.cp4)={vdd/2} v(xb0.cp5)={vdd/2} v(xb0.cp6)={vdd/2} v(xb0.cp7)={vdd/2} v(xb0.cn0)={vdd/2} v(xb0.cn1)={vdd/2} v(xb0.cn2)={vdd/2} v(xb0.cn3)={vdd/2} v(xb0.cn4)={vdd/2} v(xb0.cn5)={vdd/2} v(xb0.cn6)={vdd/2} v(xb0.cn7)={vdd/2}
 .ic v(xclk.eq0)=0 v(xclk.eqb0)={vdd} v(xclk.eq1)=0 v(xclk.eqb1)={vdd} v(xclk.eq2)=0 v(xclk.eqb2)={vdd} v(xclk.eq3)=0 v(xclk.eqb3)={vdd} v(xclk.eq4)=0 v(xclk.eqb4)={vdd} v(xclk.eq5)=0 v(xclk.eqb5)={vdd} v(xclk.eq6)={vdd} v(xclk.eqb6)=0 v(xclk.eq7)=0 v(xclk.eqb7)={vdd}
 .ic v(xclk.wq0)=0 v(xclk.wqb0)={vdd} v(xclk.wq1)={vdd} v(xclk.wqb1)=0 v(xclk.wq2)={vdd} v(xclk.wqb2)=0 v(xclk.wq3)={vdd} v(xclk.wqb3)=0 v(xclk.wq4)={vdd} v(xclk.wqb4)=0 v(xclk.wq5)={vdd} v(xclk.wqb5)=0 v(xclk.wq6)=0 v(xclk.wqb6)={vdd} v(xclk.wq7)=0 v(xclk.wqb7)={vdd}
@@ -199,6 +206,20 @@ echo "id_buffer_ua = $&id_buffer_ua"
 echo "vov_buffer_mv = $&vov_buffer_mv"
 echo "vov_pulldown_mv = $&vov_pulldown_mv"
 
+* stage-1 rail
+let vh_v = v(vh)
+let vcm_v = v(vcm)
+let rail_headroom_v = vdd_v - v(vh)
+let rail_drive_v = v(xrail.drive)
+let shunt_ua = -@m.xrail.xsh.msky130_fd_pr__pfet_01v8[id] * 1e6
+let feed_ua = -@m.xrail.xfs.msky130_fd_pr__pfet_01v8[id] * 1e6
+echo "vh_v = $&vh_v"
+echo "vcm_v = $&vcm_v"
+echo "rail_headroom_v = $&rail_headroom_v"
+echo "rail_drive_v = $&rail_drive_v"
+echo "shunt_ua = $&shunt_ua"
+echo "feed_ua = $&feed_ua"
+
 * buffer gain and output resistance at 70 MHz
 ac lin 1 70meg 70meg
 let buffer_gain_db = db((v(bp) - v(bn)) / (v(inp) - v(inn)))
@@ -238,7 +259,7 @@ echo "track_residue = $&track_residue"
 alter @vph0[pulse] = [ 0 $supply 0 50p 50p 2.35n 20n ]
 
 * full-scale tone
-save v(vm) v(bp) v(bn) v(xb0.cp0) v(xb0.cn0)
+save v(vm) v(vh) v(bp) v(bn) v(xb0.cp0) v(xb0.cn0)
 + v(s1p0) v(s1n0)
 + v(pi0_0)
 + @m.xs0.xap.msky130_fd_pr__nfet_01v8_lvt[id] @m.xs0.xan.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -248,6 +269,12 @@ tran 50p 100n
 let id_held = (@m.xs0.xap.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs0.xan.msky130_fd_pr__nfet_01v8_lvt[id]) * 0.5e6
 meas tran id_stage1_held_ua avg id_held from = 43n to = 60n
 echo "id_stage1_held_ua = $&id_stage1_held_ua"
+
+* rail ripple, frames 2 to 4
+meas tran vh_low min v(vh) from = 40n to = 100n
+meas tran vh_high max v(vh) from = 40n to = 100n
+let vh_ripple_mv = (vh_high - vh_low) * 1e3
+echo "vh_ripple_mv = $&vh_ripple_mv"
 
 * buffer swing after the first frame
 meas tran bp_min min v(bp) from = 20n to = 100n

@@ -12,7 +12,7 @@ iib     vdd      ibias    20u
 xbias   ibias    vbn      vbp      vdd  0  bias
 
 * ------------------------------------------------------------------
-* Reference, input buffer, one bank and the recombiner
+* Reference, input buffer, stage-1 rail, one bank and the recombiner
 * ------------------------------------------------------------------
 
 * vref with its loop open between drv_vref (vm) and in_vref
@@ -21,7 +21,52 @@ vsp     sp       0        0.9
 vsn     sn       0        0.9
 rsp     sp       inp      50
 rsn     sn       inn      50
-xin     inp      inn      bp       bn   drv_vref  vbn  vbp  vdd  0  input_buffer
+xin     inp      inn      bp       bn   vcm  vbp  vdd  0  input_buffer
+
+* stage-1 rail with its loop open between drv_rail (replica) and in_rail
+* (sense), loaded by the sixteen stage-1 buffers of eight tracking
+* samplers, each output with a write cap and its row wire
+xrail   vh       drv_rail in_rail  vcm  vdd  0  stage1_rail
+xs0     bp bn vdd s1p0 s1n0 vh vdd 0 sampler
+xs1     bp bn vdd s1p1 s1n1 vh vdd 0 sampler
+xs2     bp bn vdd s1p2 s1n2 vh vdd 0 sampler
+xs3     bp bn vdd s1p3 s1n3 vh vdd 0 sampler
+xs4     bp bn vdd s1p4 s1n4 vh vdd 0 sampler
+xs5     bp bn vdd s1p5 s1n5 vh vdd 0 sampler
+xs6     bp bn vdd s1p6 s1n6 vh vdd 0 sampler
+xs7     bp bn vdd s1p7 s1n7 vh vdd 0 sampler
+xw0p    s1p0 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw0n    s1n0 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw1p    s1p1 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw1n    s1n1 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw2p    s1p2 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw2n    s1n2 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw3p    s1p3 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw3n    s1n3 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw4p    s1p4 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw4n    s1n4 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw5p    s1p5 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw5n    s1n5 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw6p    s1p6 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw6n    s1n6 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw7p    s1p7 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xw7n    s1n7 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+cw0p    s1p0 0 50f
+cw0n    s1n0 0 50f
+cw1p    s1p1 0 50f
+cw1n    s1n1 0 50f
+cw2p    s1p2 0 50f
+cw2n    s1n2 0 50f
+cw3p    s1p3 0 50f
+cw3n    s1n3 0 50f
+cw4p    s1p4 0 50f
+cw4n    s1n4 0 50f
+cw5p    s1p5 0 50f
+cw5n    s1n5 0 50f
+cw6p    s1p6 0 50f
+cw6n    s1n6 0 50f
+cw7p    s1p7 0 50f
+cw7n    s1n7 0 50f
 
 * bank of path 0: cap 0 written from 0.9 V and read, so one inverter
 * drives each read node; the positive load's loop is open at in_load
@@ -79,9 +124,13 @@ ip_vref 0        in_vref  dc 0 ac 0
 vp_load in_load  drv_load dc 0 ac 0
 ip_load 0        in_load  dc 0 ac 0
 
+* rail: the stage-1 rail, replica half into the error inverter
+vp_rail in_rail  drv_rail dc 0 ac 0
+ip_rail 0        in_rail  dc 0 ac 0
+
 .control
 set num_threads=1
-set loops = ( cmfb vref load )
+set loops = ( cmfb vref load rail )
 
 let worst = 1000
 foreach loop $loops

@@ -186,11 +186,11 @@ ronn  outn 0 2k
 .option klu
 .control
 set num_threads=1
-save v(xdut.vm) v(xdut.vbn) v(xdut.vbp) v(xdut.xin.gupp) v(xdut.xin.gupn) v(xdut.xin.gdnp) v(xdut.xin.gdnn) v(xdut.xin.vbup) v(xdut.xin.vbdn) v(xdut.rdp0) v(xdut.rdn0) v(xdut.rdp1) v(xdut.rdn1) v(xdut.rdp2) v(xdut.rdn2) v(xdut.rdp3) v(xdut.rdn3) v(xdut.rdp4) v(xdut.rdn4) v(xdut.rdp5) v(xdut.rdn5) v(xdut.rdp6) v(xdut.rdn6) v(xdut.rdp7) v(xdut.rdn7) v(outp) v(outn) v(xdut.drv_cm) v(xdut.xdrv.ngate_p) v(xdut.xdrv.ngate_n) v(xdut.xdrv.pgate_p) v(xdut.xdrv.pgate_n) v(xdut.xdrv.nbias) v(xdut.xdrv.pbias) v(xdut.xdrv.pref) v(xdut.xdrv.nref) v(xdut.xdrv.vref) v(xdut.xdrv.cmctl) v(xdut.xrec.vb3) v(xdut.xrec.vbr) v(xdut.xrec.dump) v(xdut.xrec.bn3)
+save v(xdut.vm) v(xdut.vbn) v(xdut.vbp) v(xdut.xin.gupp) v(xdut.xin.gupn) v(xdut.xin.gdnp) v(xdut.xin.gdnn) v(xdut.xin.vbup) v(xdut.xin.vbdn) v(xdut.vcm) v(xdut.vh) v(xdut.vrep) v(xdut.xrail.drive) v(xdut.xrail.fd) v(xdut.rdp0) v(xdut.rdn0) v(xdut.rdp1) v(xdut.rdn1) v(xdut.rdp2) v(xdut.rdn2) v(xdut.rdp3) v(xdut.rdn3) v(xdut.rdp4) v(xdut.rdn4) v(xdut.rdp5) v(xdut.rdn5) v(xdut.rdp6) v(xdut.rdn6) v(xdut.rdp7) v(xdut.rdn7) v(outp) v(outn) v(xdut.drv_cm) v(xdut.xdrv.ngate_p) v(xdut.xdrv.ngate_n) v(xdut.xdrv.pgate_p) v(xdut.xdrv.pgate_n) v(xdut.xdrv.nbias) v(xdut.xdrv.pbias) v(xdut.xdrv.pref) v(xdut.xdrv.nref) v(xdut.xdrv.vref) v(xdut.xdrv.cmctl) v(xdut.xrec.vb3) v(xdut.xrec.vbr) v(xdut.xrec.dump) v(xdut.xrec.bn3)
 tran 2n 2.5u
 let worst = 0
 let drift = 0
-foreach node xdut.vm xdut.vbn xdut.vbp xdut.xin.gupp xdut.xin.gupn xdut.xin.gdnp xdut.xin.gdnn xdut.xin.vbup xdut.xin.vbdn xdut.rdp0 xdut.rdn0 xdut.rdp1 xdut.rdn1 xdut.rdp2 xdut.rdn2 xdut.rdp3 xdut.rdn3 xdut.rdp4 xdut.rdn4 xdut.rdp5 xdut.rdn5 xdut.rdp6 xdut.rdn6 xdut.rdp7 xdut.rdn7 outp outn xdut.drv_cm xdut.xdrv.ngate_p xdut.xdrv.ngate_n xdut.xdrv.pgate_p xdut.xdrv.pgate_n xdut.xdrv.nbias xdut.xdrv.pbias xdut.xdrv.pref xdut.xdrv.nref xdut.xdrv.vref xdut.xdrv.cmctl xdut.xrec.vb3 xdut.xrec.vbr xdut.xrec.dump xdut.xrec.bn3
+foreach node xdut.vm xdut.vbn xdut.vbp xdut.xin.gupp xdut.xin.gupn xdut.xin.gdnp xdut.xin.gdnn xdut.xin.vbup xdut.xin.vbdn xdut.vcm xdut.vh xdut.vrep xdut.xrail.drive xdut.xrail.fd xdut.rdp0 xdut.rdn0 xdut.rdp1 xdut.rdn1 xdut.rdp2 xdut.rdn2 xdut.rdp3 xdut.rdn3 xdut.rdp4 xdut.rdn4 xdut.rdp5 xdut.rdn5 xdut.rdp6 xdut.rdn6 xdut.rdp7 xdut.rdn7 outp outn xdut.drv_cm xdut.xdrv.ngate_p xdut.xdrv.ngate_n xdut.xdrv.pgate_p xdut.xdrv.pgate_n xdut.xdrv.nbias xdut.xdrv.pbias xdut.xdrv.pref xdut.xdrv.nref xdut.xdrv.vref xdut.xdrv.cmctl xdut.xrec.vb3 xdut.xrec.vbr xdut.xrec.dump xdut.xrec.bn3
   meas tran vend find v($node) at=2.5u
   meas tran vlate find v($node) at=2u
   let deviation = abs(v($node) - vend)

@@ -1,22 +1,27 @@
 * ------------------------------------------------------------------
 * input_buffer.spice: AC-coupled all-NMOS push-pull follower
 * ------------------------------------------------------------------
-.subckt input_buffer inp inn outp outn vm vbn vbp vdd vss
+.subckt input_buffer inp inn outp outn vcm vbp vdd vss
 
 * The pull-ups and their replica sit in isolated p-wells (deep n-well)
 * with the body on the source. With the body on the substrate, the pull-up
 * gate bias came within 0.15 V of vdd at 1.62 V.
 
+* The pull-down is split: 7 of its 56 um are driven from the opposite
+* input and 49 um sit on the replica bias alone. With all 56 um driven the
+* gain was +4.3 dB at f0, and every later stage swung 1.6 times further
+* than the gain plan has it.
+
 * positive output
 * pull-up follows inp, pull-down is driven from inn
 XUPP  vdd   gupp  outp  outp  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145  ps=169
-* 56 um: the smaller pull-down gm holds the buffer gain where the
-* substrate-body pull-up had it
-XDNP  outp  gdnp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=56  l=0.5 nf=8  ad=8.12 as=10.2 pd=58.3 ps=72.9
+XDNP  outp  gdnp  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=7   l=0.5        ad=2.03 as=2.03 pd=14.58 ps=14.58
+XKNP  outp  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=49  l=0.5 nf=7  ad=8.12 as=8.12 pd=58.32 ps=58.32
 
 * negative output
 XUPN  vdd   gupn  outn  outn  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=145  ps=169
-XDNN  outn  gdnn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=56  l=0.5 nf=8  ad=8.12 as=10.2 pd=58.3 ps=72.9
+XDNN  outn  gdnn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=7   l=0.5        ad=2.03 as=2.03 pd=14.58 ps=14.58
+XKNN  outn  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=49  l=0.5 nf=7  ad=8.12 as=8.12 pd=58.32 ps=58.32
 
 * p-well to deep n-well junctions, 17 x 13 um per pull-up at 0.8 V reverse
 * The kit's pw2dn diode model stopped the front-end transient at fs, 105 C
@@ -46,14 +51,17 @@ XFDPB gdnp  gdnp  vbdn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as
 XFDNA vbdn  vbdn  gdnn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFDNB gdnn  gdnn  vbdn  vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pull-up replica, 1/10 of the follower with its source on vm
-* The 80 uA it puts into vm is taken out again by the sink below it.
+* pull-up replica, 1/10 of the follower, on a replica of stage 1
+* The replica's source sits on an lvt diode of half the stage-1 input
+* device, which carries the replica's own 80 uA and nothing else. The
+* output common mode, and so the held level, is then the gate level at
+* which a stage-1 input device carries 160 uA, whatever the corner.
 * At 1/40 the replica slewed the coupled gates for 0.5 us at power-up.
-XRUP  vbup  vbup  vm    vm    sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRUP  vbup  vbup  vcm   vcm   sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * its own p-well, about 5 x 14 um
-CWRUP vm    vdd   30f
+CWRUP vcm   vdd   30f
 XSUP  vbup  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32  l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
-XKUP  vm    vbn   vss   vss   sky130_fd_pr__nfet_01v8     w=16  l=2   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD   vcm   vcm   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=18  l=1    nf=2 ad=2.61 as=5.22 pd=19.58 ps=39.16
 
 * pull-down replica, 1/10, 80 uA
 XRDN  vbdn  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78
