@@ -197,7 +197,8 @@ def canned_logs():
         "noise_resistors": f"poly_high = {poly:.6e}\npoly_generic = {poly:.6e}\n",
         "noise_buffer": ("level_hold_p = 0.88\nlevel_hold_n = 0.88\n"
                          "level_buffer_p = 0.88\nlevel_buffer_n = 0.88\n"
-                         "level_vm = 0.9\nonoise_total = 2.0e-04\n" + summary
+                         "level_vm = 0.9\nlevel_vcm = 0.55\n"
+                         "onoise_total = 2.0e-04\n" + summary
                          + "gain_f0 = 2.0\n"),
         "noise_transfer2": ("level_cap_p = 0.82\nlevel_cap_n = 0.82\n"
                             "level_stage1_p = 0.82\nlevel_stage1_n = 0.82\n"

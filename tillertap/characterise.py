@@ -57,8 +57,8 @@ SUM_DROP    = 0.25               # driver tone input below the supply (AC-couple
 
 TIMEOUT     = 900                # seconds per ngspice run
 
-CELLS = ("bias", "vref", "input_buffer", "sampler", "bank", "bank_drive",
-         "clocks", "recombiner", "driver")
+CELLS = ("bias", "vref", "input_buffer", "stage1_rail", "sampler", "bank",
+         "bank_drive", "clocks", "recombiner", "driver")
 
 # cells whose devices must each draw their own mismatch
 MATCHED = ("sampler", "bank", "bank_drive", "clocks", "recombiner")
@@ -543,14 +543,14 @@ def read_bank(ports, body, kept, name):
 
 def input_buffer(deck, label, inputs, outputs):
     deck.cell(label, "input_buffer", inp=inputs[0], inn=inputs[1],
-              outp=outputs[0], outn=outputs[1], vm="vm", vbn="vbn", vbp="vbp",
+              outp=outputs[0], outn=outputs[1], vcm="vcm", vbp="vbp",
               vdd="supply", vss="0")
 
 
 def sampler(deck, label, inputs, clock, outputs, path):
     deck.cell(label, "sampler", deck.samplers[path], inp=inputs[0],
               inn=inputs[1], ck=clock, outp=outputs[0], outn=outputs[1],
-              vdd="supply", vss="0")
+              vh="vh", vdd="supply", vss="0")
 
 
 # Each path's sampler takes the instance parameters that the top cell
@@ -635,6 +635,7 @@ def buffer_circuit(deck, vdd):
     deck.section("input buffer, its wire load and the samplers, path 0 tracking")
     input_buffer(deck, "xin", ("inp", "inn"), ("bp", "bn"))
     deck.add("cwbp bp 0 60f", "cwbn bn 0 60f")
+    spice.stage1_rail(deck)
     for path in PATHS:
         sampler(deck, f"xs{path}", ("bp", "bn"), "supply" if path == 0 else "0",
                 (f"s1p{path}", f"s1n{path}"), path)
@@ -648,8 +649,10 @@ def buffer_circuit(deck, vdd):
     return ["op",
             "let buffer_cm = (v(bp) + v(bn)) / 2",
             "let stage1_cm = (v(s1p0) + v(s1n0)) / 2",
-            "print buffer_cm stage1_cm",
+            "let held_cm = v(vcm)",
+            "print buffer_cm stage1_cm held_cm",
             'set buffer_level = "$&buffer_cm"',
+            'set held_level = "$&held_cm"',
             'set stage1_level = "$&stage1_cm"',
             f"ac lin 1 {F0:.10g} {F0:.10g}",
             "let buffer_gain = mag((v(bp) - v(bn)) / (v(sp) - v(sn)))",
@@ -751,6 +754,12 @@ def transient_circuit(deck, vdd):
              "bsn sn 0 v = v(cm) - v(unit) * v(scale) / 2",
              "rsp sp bp 50", "rsn sn bn 50", "cwbp bp 0 60f", "cwbn bn 0 60f")
 
+    # The stage-1 devices' bias level comes from the input buffer's
+    # replica in the tap; here it is the level that the buffer circuit
+    # found there.
+    deck.add("vheld vcm 0 dc 0")
+    spice.stage1_rail(deck)
+
     deck.section("samplers and read-path banks, cap x of path x in use")
     ports, body = deck.cells["bank"]
     deck.add(f"vidle idle 0 dc {vdd / 2:g}")
@@ -820,7 +829,7 @@ def transient_circuit(deck, vdd):
     for path in PATHS:
         columns += [f"s1p{path}", f"s1n{path}", f"sck{path}", f"ww{path}",
                     f"e3_{path}", f"rdp{path}", f"rdn{path}"]
-    control = ["alter vcm dc = $buffer_level",
+    control = ["alter vcm dc = $buffer_level", "alter vheld dc = $held_level",
                f"let input_scale = {FULL_SCALE:g} * $buffer_gain",
                "alter vscale dc = input_scale",
                "save " + " ".join(saved),
@@ -844,6 +853,7 @@ def tones_circuit(deck, vdd):
              "rsp sp inp 50", "rsn sn inn 50")
     input_buffer(deck, "xin", ("inp", "inn"), ("bp", "bn"))
     deck.add("cwbp bp 0 60f", "cwbn bn 0 60f")
+    spice.stage1_rail(deck)
     for path in PATHS:
         sampler(deck, f"xs{path}", ("bp", "bn"), "supply" if path == 0 else "0",
                 (f"s1p{path}", f"s1n{path}"), path)

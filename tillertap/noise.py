@@ -32,8 +32,8 @@ HOLD_OHM  = "1g"                # stands for the reset on a coupled gate
 BOLTZMANN = 1.380649e-23
 TIMEOUT   = 600                 # seconds per ngspice run
 
-CELLS = ("bias", "vref", "input_buffer", "sampler", "bank", "recombiner",
-         "driver")
+CELLS = ("bias", "vref", "input_buffer", "stage1_rail", "sampler", "bank",
+         "recombiner", "driver")
 PATHS = range(8)
 
 # inner nodes that the decks hold with sources
@@ -224,14 +224,15 @@ def buffer_deck(deck):
 
     deck.section("input buffer and its wire load")
     deck.cell("xin", "input_buffer", inp="inp", inn="inn", outp="bp",
-              outn="bn", vm="vm", vbn="vbn", vbp="vbp", vdd="supply", vss="0")
+              outn="bn", vcm="vcm", vbp="vbp", vdd="supply", vss="0")
     deck.add("cwbp bp 0 60f", "cwbn bn 0 60f")
+    spice.stage1_rail(deck)
 
     deck.section("samplers, path 0 tracking, 1 to 7 holding")
     for path in PATHS:
         deck.cell(f"xs{path}", "sampler", inp="bp", inn="bn",
                   ck="supply" if path == 0 else "0", outp=f"s1p{path}",
-                  outn=f"s1n{path}", vdd="supply", vss="0")
+                  outn=f"s1n{path}", vh="vh", vdd="supply", vss="0")
     for path in PATHS[1:]:
         deck.add(frozen(f"vhp{path}", f"xs{path}.hp", 0.0),
                  frozen(f"vhn{path}", f"xs{path}.hn", 0.0))
@@ -239,8 +240,9 @@ def buffer_deck(deck):
     control = ["op",
                "let level_hold_p = v(xs0.hp)", "let level_hold_n = v(xs0.hn)",
                "let level_buffer_p = v(bp)", "let level_buffer_n = v(bn)",
-               "let level_vm = v(vm)",
-               "print level_hold_p level_hold_n level_buffer_p level_buffer_n level_vm"]
+               "let level_vm = v(vm)", "let level_vcm = v(vcm)",
+               "print level_hold_p level_hold_n level_buffer_p level_buffer_n "
+               "level_vm level_vcm"]
     control += follow([f"vhp{path}" for path in PATHS[1:]], "level_hold_p")
     control += follow([f"vhn{path}" for path in PATHS[1:]], "level_hold_n")
     control += noise_lines(("xs0.hp", "xs0.hn"), "vsp", WIDE)
@@ -255,9 +257,11 @@ def transfer2_deck(deck, levels):
 
     deck.section("sampler 0 holding")
     deck.add(frozen("vbp", "bp", levels["buffer_p"]),
-             frozen("vbn", "bn", levels["buffer_n"]))
+             frozen("vbn", "bn", levels["buffer_n"]),
+             frozen("vheld", "vcm", levels["vcm"]))
+    spice.stage1_rail(deck)
     deck.cell("xs0", "sampler", inp="bp", inn="bn", ck="0", outp="s1p",
-              outn="s1n", vdd="supply", vss="0")
+              outn="s1n", vh="vh", vdd="supply", vss="0")
     deck.add(frozen("vhp", "xs0.hp", levels["hold_p"], ac=+1),
              frozen("vhn", "xs0.hn", levels["hold_n"], ac=-1))
 
@@ -437,7 +441,8 @@ def measure(run, vdd):
     # input buffer and transfer 1
     found = run.simulate("noise_buffer", buffer_deck(
         run.deck("noise: input buffer and transfer 1")))
-    levels = levels_of(found, ("hold_p", "hold_n", "buffer_p", "buffer_n", "vm"))
+    levels = levels_of(found, ("hold_p", "hold_n", "buffer_p", "buffer_n", "vm",
+                               "vcm"))
     gain_buffer = spice.number(found, "gain_f0")
     node, leading = term_noise("buffer", found, resistors=True)
     terms = [Term("buffer", node, (gain_buffer,))]

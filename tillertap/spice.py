@@ -207,6 +207,14 @@ def supply_and_bias(deck, reference=True):
         deck.cell("xvref", "vref", vm="vm", vin="vm", vdd="supply", vss="0")
 
 
+def stage1_rail(deck):
+    # The rail's replica loop is closed here; only the stability bench
+    # opens it.
+    deck.section("stage-1 load rail")
+    deck.cell("xrail", "stage1_rail", vh="vh", replica="vrep", sense="vrep",
+              vcm="vcm", vdd="supply", vss="0")
+
+
 def source(deck, common_mode, noisy=True):
     # AC-driven source EMFs sp and sn through 50 ohm per side
     quiet = "" if noisy else " noisy=0"
