@@ -30,12 +30,15 @@ vc3   code3 0 0
 * ------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------
-* The run options are those of the hold bench. The figures are taken over
-* five frames from 192 ns. Until every cap has been written once with the
-* tone, stage 1 at ss_cold writes over the caps' starting level instead
-* of an older sample, and its stream leaves up to -32 dBc outside the tone
-* and its harmonics. Windows of a 340 ns run at ss_cold (schematic with
-* the extracted bank) settled from a start of 188.75 ns on.
+* The run options and the 100 ps step limit are those of the hold bench.
+* At tt a 50 ps limit moved hd3_dbc from -41.31 to -41.15 dBc and the read
+* node's figure by 0.6 dB, for a fifth more CPU time (schematic with the
+* extracted bank).
+* The figures are taken over five frames from 192 ns. Until every cap has
+* been written once with the tone, stage 1 at ss_cold writes over the
+* caps' starting level instead of an older sample, and its stream leaves
+* up to -32 dBc outside the tone and its harmonics. Windows of a 340 ns
+* run at ss_cold settled from a start of 188.75 ns on.
 .option klu xtrtol=14 trtol=14 noopiter
 .control
 set num_threads=1

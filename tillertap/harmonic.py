@@ -17,6 +17,9 @@ from tillertap.measure import FS, SLOT
 # Bench settings
 # ------------------------------------------------------------------
 
+# The hold node is read 1 ns after its sampling clock falls, because the
+# switch's pedestal and its dummy's take-back ring there for most of that
+# time. At 0.2 ns the amplitude read at tt was 5 % high.
 TONE       = 110e6          # 11 cycles in the window
 START      = 192e-9         # window, after every cap has been written once
 SLOTS      = 40             # window length, five frames
