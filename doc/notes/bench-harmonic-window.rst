@@ -61,3 +61,48 @@ path. Over windows opening in 2.5 ns steps from 152 ns (tt, ff_hot) and
 189 ns (ss_cold), the output's figure spread over 0.14, 0.02 and 0.29 dB
 at tt, ss_cold and ff_hot, and the inner nodes' over up to 1.05 dB (stage
 1 at tt).
+
+4. Figures
+----------
+
+The bench gave the figures below (``signoff sim signoff/tiller_tap.toml
+harmonic --corner CORNER``, schematic with the extracted bank). Each
+third harmonic is in dBc of its own stream's fundamental.
+
+============================== ========= ========= =========
+Figure                         tt        ss_cold   ff_hot
+============================== ========= ========= =========
+hold node                      -53.27    -56.08    -53.78
+stage-1 output, end of WW      -56.19    -44.52    -53.99
+read node, late in E3          -52.71    -40.74    -52.28
+summing node                   -43.77    -32.21    -46.17
+output (hd3_dbc)               -41.31    -30.95    -44.57
+output fundamental (mV peak)   167.83    230.82    108.24
+gain (dB)                      +3.25     +6.03     -0.58
+CPU time (s)                   862       948       845
+============================== ========= ========= =========
+
+The same deck driven at f0 and run to 512.5 ns at tt and ss_cold, fitted
+over 128 slots from 192 ns with an offset and a gain of its own for each
+path, gave the figures below against those of design review R31 (path 0's
+nodes, 640 ns after a 100 ns lead-in).
+
+============================== ================= =================
+Figure at f0                   tt                ss_cold
+============================== ================= =================
+stage-1 output, end of WW      -56.57 / -55.6    -46.45 / -43.0
+read node, late in E3          -52.65 / -53.5    -43.32 / -43.3
+summing node                   -44.03 / -44.1    -33.05 / -34.5
+output, once a slot            -41.46 / -41.5    -31.69 / -32.7
+output, continuous             -40.46 / -40.3    -30.90 / -31.6
+============================== ================= =================
+
+At tt the 110 MHz figure of the output lies 0.15 dB above the f0 one, and
+at ss_cold 0.74 dB above it, with stage 1 1.9 dB and the read node 2.6 dB
+worse. At 110 MHz the samples of one path alias to 10 MHz instead of
+1.5625 MHz, so successive samples of a path differ by 1.18 times the
+amplitude instead of 0.20, and stage 1, still settling when its write
+window closes at ss_cold, leaves more of each step behind. The 110 MHz
+figure is therefore the harder of the two at ss_cold. The R31 run read
+its window from 100 ns, across the first pass through the caps, which at
+ss_cold gives the output 2 to 4 dB less harmonic than steady state.
