@@ -100,9 +100,11 @@ output, continuous             -40.46 / -40.3    -30.90 / -31.6
 At tt the 110 MHz figure of the output lies 0.15 dB above the f0 one, and
 at ss_cold 0.74 dB above it, with stage 1 1.9 dB and the read node 2.6 dB
 worse. At 110 MHz the samples of one path alias to 10 MHz instead of
-1.5625 MHz, so successive samples of a path differ by 1.18 times the
-amplitude instead of 0.20, and stage 1, still settling when its write
+1.5625 MHz, so successive samples of a path differ by up to 1.18 times
+the amplitude instead of 0.20, and stage 1, still settling when its write
 window closes at ss_cold, leaves more of each step behind. The 110 MHz
 figure is therefore the harder of the two at ss_cold. The R31 run read
-its window from 100 ns, across the first pass through the caps, which at
-ss_cold gives the output 2 to 4 dB less harmonic than steady state.
+from 100 ns, across the first pass through the caps, whose windows in the
+340 ns run at ss_cold gave the output 1.5 to 4.3 dB less harmonic than
+steady state. That can account for the 0.7 to 1.0 dB by which its ss_cold
+figures at the output lie below these.
