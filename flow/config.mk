@@ -32,5 +32,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Reports
+# Final report
+export PRE_FINAL_REPORT_TCL  = $(FLOW_DIR)/rename.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

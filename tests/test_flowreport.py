@@ -55,6 +55,11 @@ def test_corners_that_disagree_with_the_stock_report_fail():
         flowreport.slacks(case("flow_finish_disagree.rpt"))
 
 
+def test_a_tree_without_parasitics_fails():
+    with pytest.raises(FlowReportError, match="32 drivers lack parasitics"):
+        flowreport.slacks(case("flow_finish_unannotated.rpt"))
+
+
 def test_an_untimed_corner_fails():
     text = case("flow_finish.rpt").replace("worst slack min 0.8931", "worst slack min 1e+30")
     with pytest.raises(FlowReportError, match="no path was timed"):

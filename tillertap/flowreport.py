@@ -107,6 +107,22 @@ def stock_hold_slack(found, source):
     return min(values)
 
 
+def check_annotation(found, source):
+    """Every loaded net of the final SPEF carries its parasitics."""
+    title = "finish report_parasitic_annotation"
+    body = section(found, title, source)
+    counts = [re.match(r"^Found (\S+) partially unannotated drivers\.$", line.strip())
+              for line in body]
+    counts = [match.group(1) for match in counts if match]
+    if len(counts) != 1 or not re.fullmatch(r"\d+", counts[0]):
+        raise FlowReportError(f"{source}: section '{title}' gives no count of "
+                              f"partially unannotated drivers")
+    if int(counts[0]) != 0:
+        raise FlowReportError(f"{source}: {counts[0]} drivers lack parasitics on "
+                              f"some of their loads, so the slack is not that "
+                              f"of the routed design")
+
+
 def slacks(text, source="the final report"):
     """Worst setup and hold slack of each corner and over all, in ns.
 
@@ -114,6 +130,7 @@ def slacks(text, source="the final report"):
     setup slack and worst hold path, which time every corner at once.
     """
     found = sections(text, source)
+    check_annotation(found, source)
     figures = {}
     for corner in CORNERS:
         figures[f"setup_slack_{corner}_ns"] = corner_slack(found, corner, "max", source)
