@@ -31,8 +31,11 @@ def main(arguments=None):
     work.mkdir(parents=True)
     log = work / "flow.log"
 
-    # Yosys's abc writes its scratch files under TMPDIR.
+    # Yosys's abc writes its scratch files under TMPDIR. The flags and
+    # variables of a calling make stay out of the flow's own make.
     environment = dict(os.environ, TMPDIR="/tmp")
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
     command = ["make", "-C", flow_home,
                f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                f"WORK_HOME={work}",

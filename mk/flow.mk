@@ -6,9 +6,8 @@ FLOW_WORK := $(BUILD)/flow
 
 .PHONY: flow
 
-# Runs every stage from an empty folder, then prints route_violations,
-# the worst setup and hold slack of the slow and fast corners, and the
-# design area.
+# Every stage runs again from an empty folder, about ten CPU-minutes on
+# two threads. The reader fails on a missing report or section.
 flow:
 	$(PYTHON) flow/run.py $(FLOW_WORK)
 	$(PYTHON) -m tillertap.flowreport $(FLOW_WORK)
