@@ -30,8 +30,8 @@ did not help.
 global placement and two in detailed placement
 (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``),
 with 25 % utilisation and a density of 0.50. The detailed router then went
-from 575 to 298, 347, 17 and 0 violations in five iterations. In four runs
-with these settings (those of 7c727a8, 59a9196 and 62aba94) the whole flow
-took 555 to 684 CPU-s on two threads and 6.4 to 10 minutes of wall time,
+from 575 to 298, 347, 17 and 0 violations in five iterations. In the five runs
+with these settings, the last of them on 62aba94, the whole flow took 555
+to 743 CPU-s on two threads and 6.4 to 10 minutes of wall time,
 as the machine's load varied, and detailed routing took about two thirds
 of it. Every run gave the same database at every stage.
