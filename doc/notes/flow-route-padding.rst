@@ -34,4 +34,5 @@ from 575 to 298, 347, 17 and 0 violations in five iterations. In the five runs
 with these settings, the last of them on 62aba94, the whole flow took 555
 to 743 CPU-s on two threads and 6.4 to 10 minutes of wall time,
 as the machine's load varied, and detailed routing took about two thirds
-of it. Every run gave the same database at every stage.
+of it. The four runs whose databases were compared gave the same database
+at every stage.
