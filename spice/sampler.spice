@@ -28,28 +28,30 @@ XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 * ------------------------------------------------------------------
 
 * Each side is an lvt common-source device on an lvt diode load from the
-* rail vh, both at W/L = 72. The hold node rests at the gate level at which
-* the input device carries twice the input buffer's replica current
-* (input_buffer, XRD), so the current is set by ibias and not by V_M. The
-* rail (stage1_rail) puts the diode's source at V_M.
-* Both devices carry the same current at the same W/L, so the output is
-* the input mirrored about vh, with a gain of -1 in weak and strong
-* inversion alike. The load sits in its own p-well with the body on its
-* source, since a body effect would lower the gain with V_M and bend it.
+* rail vh, both at W/L = 36. The hold node rests where the input buffer's
+* replica puts it, at the gate level for which the input device carries
+* 160 uA (input_buffer, XRD), so the current is set by ibias and not by
+* V_M. The rail (stage1_rail) places the diode's source at V_M.
+* The two devices carry one current at one W/L, so the output is the input
+* mirrored about vh, with a gain near -1 in weak and strong inversion
+* alike. The load sits in its own p-well with its body on its source,
+* since a body effect would lower the gain as V_M rises and bend it.
 * Output polarity is inverted: hp drives outn.
-* Input device 54/0.75 as before: 40 um2 keeps the stage's share of the
-* path offset near 0.55 mV, and more gate area slows the track.
-* Load 72/1: 72 um2, about 0.4 mV. The width is an instance parameter,
-* so that the top cell states it path by path.
+* W/L 36 rather than 72: at 72 the overdrive was 0.11 V at tt, and each
+* path's sampling moved the loads' summed current, and so vh, by enough
+* to leave 0.45 % of write residue at ss_cold.
+* Input device 36/1: 36 um2 of gate on the hold node, about 0.57 mV of
+* offset per pair. Load 54/1.5: 81 um2, about 0.38 mV. The load width is
+* an instance parameter, so that the top cell states it path by path.
 XAP   outn  hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=36  l=1    nf=4 ad=5.22  as=7.83  pd=37.16  ps=55.74
 XLP   vh    vh    outn  outn  sky130_fd_pr__nfet_01v8_lvt w={load_w} l=1.5 nf=6 ad={0.145*load_w} as={0.19333*load_w} pd={load_w+1.74} ps={1.3333*load_w+2.32}
 XAN   outp  hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=36  l=1    nf=4 ad=5.22  as=7.83  pd=37.16  ps=55.74
 XLN   vh    vh    outp  outp  sky130_fd_pr__nfet_01v8_lvt w={load_w} l=1.5 nf=6 ad={0.145*load_w} as={0.19333*load_w} pd={load_w+1.74} ps={1.3333*load_w+2.32}
 
-* p-well to deep n-well junctions of the loads, about 13 x 14 um each.
+* p-well to deep n-well junctions of the loads, about 16 x 14 um each.
 * Fixed estimates, as in the input buffer, since the kit's pw2dn model
 * stopped transients there.
-CWLP  outn  vdd   60f
-CWLN  outp  vdd   60f
+CWLP  outn  vdd   80f
+CWLN  outp  vdd   80f
 
 .ends sampler

@@ -3,27 +3,26 @@
 * ------------------------------------------------------------------
 .subckt stage1_rail vh replica sense vcm vdd vss
 
-* vh is fed by a PMOS source about a quarter above what the sixteen
-* loads draw, and a PMOS shunt from vh returns the rest. A replica half
+* vh is fed by a PMOS source about 1.3 times what the sixteen loads
+* draw, and a PMOS shunt from vh to vss returns the rest. A replica half
 * (input device on vcm, diode load from vh) gives vh less one load VGS at
-* the stage-1 current; a stage-2 family inverter compares that with its
-* own trip point, which is V_M, and drives the shunt's gate. The shunt is
-* a source follower from its gate, so the loop has one inversion and
-* vh stays a low-impedance node through 1/gm of the shunt.
-* A series PMOS pass would need a non-inverting amplifier with vm at its
-* input, and at ss_cold (V_M 0.62 V, lvt VT near 0.6 V) an NMOS pair there
-* has no room for its tail.
-* The top joins replica to sense; the stability bench opens the loop
+* the stage-1 current. A stage-2 inverter compares that level with its own
+* trip point, which is V_M, and drives the shunt's gate. The shunt is a
+* source follower from that gate, so the loop holds one inversion and vh
+* stays a low-impedance node (1/gm of the shunt) above the loop's band.
+* A series PMOS pass would need an amplifier with vm at its input, and at
+* ss_cold (V_M 0.62 V, lvt VT near 0.6 V) an NMOS pair there has no room
+* for its tail.
+* The top joins replica to sense, and the stability bench opens the loop
 * there.
 
 * ------------------------------------------------------------------
 * feed
 * ------------------------------------------------------------------
 
-* The feed copies a quarter of a stage-1 input device on vcm, so it
-* follows the loads' current over the corners and stays 1.2 times their
-* draw. L = 0.5 keeps its saturation voltage within the 0.35 V left over
-* vh at ss_cold.
+* The feed mirrors a quarter of a stage-1 input device on vcm, so it
+* follows the loads' current over the corners. L = 0.5 keeps its
+* saturation voltage (0.20 V at ss_cold) within the 0.33 V left above vh.
 XFN   fd    vcm   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=9   l=1   ad=2.61 as=2.61 pd=18.58 ps=18.58
 XFD   fd    fd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFS   vh    fd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=800 l=0.5 nf=50 ad=116  as=120.6 pd=814.5 ps=847.1
@@ -36,23 +35,29 @@ XRL   vh    vh    replica replica sky130_fd_pr__nfet_01v8_lvt w=6.75 l=1.5 ad=1.
 CWRL  replica vdd 15f
 
 * ------------------------------------------------------------------
-* error amplifier, stage-2 inverter at a half
+* error amplifier
 * ------------------------------------------------------------------
+
+* stage-2 inverter at half width, footer and header included
 XEN   en    sense vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6   l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XEF   drive vdd   en    vss   sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XEP   em    sense ep    vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XEQ   ep    sense vdd   vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XEH   drive vss   em    vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XEP   em    sense ep    vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XEQ   ep    sense vdd   vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XEH   drive vss   em    vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* dominant pole on the shunt's gate
+* dominant pole, 2 pF on the shunt's gate
 XCE   drive vss               sky130_fd_pr__cap_mim_m3_1  w=31 l=31
 
 * ------------------------------------------------------------------
 * shunt and decoupling
 * ------------------------------------------------------------------
 
-* own n-well on vh, so its VGS does not grow with vdd less vh
-XSH   vss   drive vh    vh    sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=24 ad=52.2 as=54.4 pd=367 ps=382.3
+* The shunt sits in its own n-well on vh. It is wide (W/L 2400) because
+* its 1/gm is the rail's impedance at the slot rate, where each path's
+* sampling steps the loads' current by tens of uA.
+XSH   vss   drive vh    vh    sky130_fd_pr__pfet_01v8     w=360 l=0.15 nf=24 ad=52.2 as=56.6 pd=367  ps=397.5
+
+* 10 pF
 XCH   vh    vss               sky130_fd_pr__cap_mim_m3_1  w=70 l=70
 
 .ends stage1_rail
