@@ -61,7 +61,7 @@ XRUP  vbup  vbup  vcm   vcm   sky130_fd_pr__nfet_01v8_lvt w=12  l=0.5 ad=3.48 as
 * its own p-well, about 5 x 14 um
 CWRUP vcm   vdd   30f
 XSUP  vbup  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32  l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRD   vcm   vcm   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=18  l=1    nf=2 ad=2.61 as=5.22 pd=19.58 ps=39.16
+XRD   vcm   vcm   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=24  l=1.33 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * pull-down replica, 1/10, 80 uA
 XRDN  vbdn  vbdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78

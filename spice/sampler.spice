@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * sampler.spice: stage-1 track and hold with NMOS buffer
 * ------------------------------------------------------------------
-.subckt sampler inp inn ck outp outn vh vdd vss load_w=54
+.subckt sampler inp inn ck outp outn vh vdd vss load_w=72
 
 * ------------------------------------------------------------------
 * track and hold
@@ -40,18 +40,22 @@ XCN   hn    vss               sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 * W/L 36 rather than 72: at 72 the overdrive was 0.11 V at tt, and each
 * path's sampling moved the loads' summed current, and so vh, by enough
 * to leave 0.45 % of write residue at ss_cold.
-* Input device 36/1: 36 um2 of gate on the hold node, about 0.57 mV of
-* offset per pair. Load 54/1.5: 81 um2, about 0.38 mV. The load width is
-* an instance parameter, so that the top cell states it path by path.
-XAP   outn  hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=36  l=1    nf=4 ad=5.22  as=7.83  pd=37.16  ps=55.74
-XLP   vh    vh    outn  outn  sky130_fd_pr__nfet_01v8_lvt w={load_w} l=1.5 nf=6 ad={0.145*load_w} as={0.19333*load_w} pd={load_w+1.74} ps={1.3333*load_w+2.32}
-XAN   outp  hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=36  l=1    nf=4 ad=5.22  as=7.83  pd=37.16  ps=55.74
-XLN   vh    vh    outp  outp  sky130_fd_pr__nfet_01v8_lvt w={load_w} l=1.5 nf=6 ad={0.145*load_w} as={0.19333*load_w} pd={load_w+1.74} ps={1.3333*load_w+2.32}
+* The stage's offset is the input pair's VT difference plus the loads',
+* and the kit gives lvt 5.46 mV um of VT sigma per device (3.36 for
+* nfet_01v8, whose higher VT leaves the input buffer's gate no margin at
+* ss_cold). Input device 48/1.33: 64 um2 of gate, about 0.96 mV, as much
+* as the track time constant allows. Load 72/2: 144 um2, about 0.64 mV.
+* The load width is an instance parameter, so that the top cell states it
+* path by path.
+XAP   outn  hp    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=48  l=1.33 nf=4 ad=6.96  as=10.44 pd=49.16  ps=73.74
+XLP   vh    vh    outn  outn  sky130_fd_pr__nfet_01v8_lvt w={load_w} l=2 nf=6 ad={0.145*load_w} as={0.19333*load_w} pd={load_w+1.74} ps={1.3333*load_w+2.32}
+XAN   outp  hn    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=48  l=1.33 nf=4 ad=6.96  as=10.44 pd=49.16  ps=73.74
+XLN   vh    vh    outp  outp  sky130_fd_pr__nfet_01v8_lvt w={load_w} l=2 nf=6 ad={0.145*load_w} as={0.19333*load_w} pd={load_w+1.74} ps={1.3333*load_w+2.32}
 
-* p-well to deep n-well junctions of the loads, about 16 x 14 um each.
+* p-well to deep n-well junctions of the loads, about 19 x 15 um each.
 * Fixed estimates, as in the input buffer, since the kit's pw2dn model
 * stopped transients there.
-CWLP  outn  vdd   80f
-CWLN  outp  vdd   80f
+CWLP  outn  vdd   100f
+CWLN  outp  vdd   100f
 
 .ends sampler

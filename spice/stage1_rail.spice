@@ -23,15 +23,15 @@
 * The feed mirrors a quarter of a stage-1 input device on vcm, so it
 * follows the loads' current over the corners. L = 0.5 keeps its
 * saturation voltage (0.20 V at ss_cold) within the 0.33 V left above vh.
-XFN   fd    vcm   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=9   l=1   ad=2.61 as=2.61 pd=18.58 ps=18.58
+XFN   fd    vcm   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12  l=1.33 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XFD   fd    fd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8   l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFS   vh    fd    vdd   vdd   sky130_fd_pr__pfet_01v8     w=800 l=0.5 nf=50 ad=116  as=120.6 pd=814.5 ps=847.1
 
 * ------------------------------------------------------------------
 * replica half, 1/8 of a stage-1 side
 * ------------------------------------------------------------------
-XRA   replica vcm vss  vss     sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1   ad=1.31 as=1.31 pd=9.58 ps=9.58
-XRL   vh    vh    replica replica sky130_fd_pr__nfet_01v8_lvt w=6.75 l=1.5 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XRA   replica vcm vss  vss     sky130_fd_pr__nfet_01v8_lvt w=6   l=1.33 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRL   vh    vh    replica replica sky130_fd_pr__nfet_01v8_lvt w=9   l=2   ad=2.61 as=2.61 pd=18.58 ps=18.58
 CWRL  replica vdd 15f
 
 * ------------------------------------------------------------------
@@ -45,8 +45,8 @@ XEP   em    sense ep    vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2
 XEQ   ep    sense vdd   vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XEH   drive vss   em    vdd   sky130_fd_pr__pfet_01v8     w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* dominant pole, 2 pF on the shunt's gate
-XCE   drive vss               sky130_fd_pr__cap_mim_m3_1  w=31 l=31
+* dominant pole, 3 pF on the shunt's gate
+XCE   drive vss               sky130_fd_pr__cap_mim_m3_1  w=38 l=38
 
 * ------------------------------------------------------------------
 * shunt and decoupling

@@ -60,7 +60,7 @@ CWE7  e3_7 vss 20f
 * ------------------------------------------------------------------
 * path 0
 * ------------------------------------------------------------------
-XS0 bp bn sck0 s1p0 s1n0 vh vdd vss sampler load_w=54
+XS0 bp bn sck0 s1p0 s1n0 vh vdd vss sampler load_w=72
 XD0
 + selw0 selw1 selw2 selw3 selw4 selw5 selw6 selw7
 + selr0 selr1 selr2 selr3 selr4 selr5 selr6 selr7
@@ -78,7 +78,7 @@ XB0 s1p0 s1n0
 * ------------------------------------------------------------------
 * path 1
 * ------------------------------------------------------------------
-XS1 bp bn sck1 s1p1 s1n1 vh vdd vss sampler load_w=54
+XS1 bp bn sck1 s1p1 s1n1 vh vdd vss sampler load_w=72
 XD1
 + selw8 selw9 selw10 selw11 selw12 selw13 selw14 selw15
 + selr8 selr9 selr10 selr11 selr12 selr13 selr14 selr15
@@ -96,7 +96,7 @@ XB1 s1p1 s1n1
 * ------------------------------------------------------------------
 * path 2
 * ------------------------------------------------------------------
-XS2 bp bn sck2 s1p2 s1n2 vh vdd vss sampler load_w=54
+XS2 bp bn sck2 s1p2 s1n2 vh vdd vss sampler load_w=72
 XD2
 + selw16 selw17 selw18 selw19 selw20 selw21 selw22 selw23
 + selr16 selr17 selr18 selr19 selr20 selr21 selr22 selr23
@@ -114,7 +114,7 @@ XB2 s1p2 s1n2
 * ------------------------------------------------------------------
 * path 3
 * ------------------------------------------------------------------
-XS3 bp bn sck3 s1p3 s1n3 vh vdd vss sampler load_w=54
+XS3 bp bn sck3 s1p3 s1n3 vh vdd vss sampler load_w=72
 XD3
 + selw24 selw25 selw26 selw27 selw28 selw29 selw30 selw31
 + selr24 selr25 selr26 selr27 selr28 selr29 selr30 selr31
@@ -132,7 +132,7 @@ XB3 s1p3 s1n3
 * ------------------------------------------------------------------
 * path 4
 * ------------------------------------------------------------------
-XS4 bp bn sck4 s1p4 s1n4 vh vdd vss sampler load_w=54
+XS4 bp bn sck4 s1p4 s1n4 vh vdd vss sampler load_w=72
 XD4
 + selw32 selw33 selw34 selw35 selw36 selw37 selw38 selw39
 + selr32 selr33 selr34 selr35 selr36 selr37 selr38 selr39
@@ -150,7 +150,7 @@ XB4 s1p4 s1n4
 * ------------------------------------------------------------------
 * path 5
 * ------------------------------------------------------------------
-XS5 bp bn sck5 s1p5 s1n5 vh vdd vss sampler load_w=54
+XS5 bp bn sck5 s1p5 s1n5 vh vdd vss sampler load_w=72
 XD5
 + selw40 selw41 selw42 selw43 selw44 selw45 selw46 selw47
 + selr40 selr41 selr42 selr43 selr44 selr45 selr46 selr47
@@ -168,7 +168,7 @@ XB5 s1p5 s1n5
 * ------------------------------------------------------------------
 * path 6
 * ------------------------------------------------------------------
-XS6 bp bn sck6 s1p6 s1n6 vh vdd vss sampler load_w=54
+XS6 bp bn sck6 s1p6 s1n6 vh vdd vss sampler load_w=72
 XD6
 + selw48 selw49 selw50 selw51 selw52 selw53 selw54 selw55
 + selr48 selr49 selr50 selr51 selr52 selr53 selr54 selr55
@@ -186,7 +186,7 @@ XB6 s1p6 s1n6
 * ------------------------------------------------------------------
 * path 7
 * ------------------------------------------------------------------
-XS7 bp bn sck7 s1p7 s1n7 vh vdd vss sampler load_w=54
+XS7 bp bn sck7 s1p7 s1n7 vh vdd vss sampler load_w=72
 XD7
 + selw56 selw57 selw58 selw59 selw60 selw61 selw62 selw63
 + selr56 selr57 selr58 selr59 selr60 selr61 selr62 selr63
