@@ -21,6 +21,10 @@ W/L 72, shunt 120/0.15, 20 pF on vh             0.111   0.168
 W/L 36, shunt 360/0.15, 10 pF, amplifier x2     0.041   0.075   0.041
 ============================================== ======= ======= =======
 
+The last row is the netlist of commit d04ff24. With the input pair at
+48/1.33, the loads at 72/2 and 3 pF on the amplifier's output (commit
+4bf1a55) the same testbench gives 0.028, 0.043 and 0.028 %.
+
 Before the testbench started the hold nodes near the held common mode
 (0.6 V), it started them at mid-supply. The stage-1 devices then drew
 about four times the rail's feed until each path had tracked once, vh
@@ -44,7 +48,7 @@ slot edge, where the cap is still following such a step.
 3. Fix
 ------
 
-Both stage-1 devices are at W/L = 36 (input 36/1, load 54/1.5), which
+Both stage-1 devices are at W/L = 36 (now input 48/1.33, load 72/2), which
 doubles the overdrive (0.16 V at tt). The summed current then moves less
 with the held signal, and the two loads' 1/gm differ less. The shunt is
 three times wider (360/0.15), vh carries 10 pF, and the error inverter is
