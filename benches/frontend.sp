@@ -211,8 +211,8 @@ let vh_v = v(vh)
 let vcm_v = v(vcm)
 let rail_headroom_v = vdd_v - v(vh)
 let rail_drive_v = v(xrail.drive)
-let shunt_ua = -@m.xrail.xsh.msky130_fd_pr__pfet_01v8[id] * 1e6
-let feed_ua = -@m.xrail.xfs.msky130_fd_pr__pfet_01v8[id] * 1e6
+let shunt_ua = @m.xrail.xsh.msky130_fd_pr__pfet_01v8[id] * 1e6
+let feed_ua = @m.xrail.xfs.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "vh_v = $&vh_v"
 echo "vcm_v = $&vcm_v"
 echo "rail_headroom_v = $&rail_headroom_v"
