@@ -11,7 +11,8 @@ first cut both devices had W/L = 72, the shunt was 120/0.15 and vh carried
 4 pF. The front-end testbench (schematic with the extracted bank) gave a
 write residue above the 0.1 % of the project row at every corner. The
 table below gives the residue of that cut and of the two that followed,
-each from the front-end testbench at the commit's netlist.
+each from the front-end testbench. The first two rows are netlists that
+were simulated on the way and not committed.
 
 ============================================== ======= ======= =======
 Stage 1 and rail                                tt (%)  ss_cold ff_hot
