@@ -72,7 +72,7 @@ cap     = "high"
 # ------------------------------------------------------------------
 
 [library]
-cells     = ["bias", "vref", "input_buffer", "sampler", "bank", "bank_drive",
+cells     = ["bias", "vref", "input_buffer", "sampler", "stage1_rail", "bank", "bank_drive",
              "clocks", "recombiner", "driver"]
 schematic = "spice/{cell}.spice"
 
