@@ -11,7 +11,7 @@ XMP   pm    vin   ps    vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.
 XMQ   ps    vin   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMH   vm    vss   pm    vdd   sky130_fd_pr__pfet_01v8     w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* 1 pF holds vm against the input buffer's replica
+* 1 pF on vm, the trip point against which the benches read each level
 XCM   vm    vss               sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 
 .ends vref
