@@ -14,9 +14,14 @@ the specification, the plan and the changed recombiner and clock netlists,
 with small simulations on stand-in loads at tt, ss_cold, ff_hot and two
 crossed corners (R22 to R24). A reading of the corners work and of its whole
 sign-off run added R25 to R31, on the characterisation that feeds the model,
-the cost of CI, power and the third harmonic. Each finding is kept below with its failing
-case, its severity, the fix taken, and the bench or run that shows it. No
-limit of the specification was eased for any of them.
+the cost of CI, power and the third harmonic. The stage 1 that answered
+R29 and R31, with its current set from ibias and its NMOS diode loads on a
+regulated rail, was reviewed from the specification, the plan and the
+changed netlists alone, by hand calculation and by small simulations of
+the changed blocks with stand-in loads at the nine corners (R32 to R36).
+Each finding is kept below with its failing case, its severity, the fix
+taken, and the bench or run that shows it. No limit of the specification
+was eased for any of them.
 
 1. Findings
 -----------
@@ -315,6 +320,51 @@ pending is on ``signoff/pending`` with its reason.
        at full scale and shows the miss. The repair of stage 3 and stage 1
        is the next change to the circuit.
      - ``spurs`` sfdr at ss_cold; pending.
+   * - R32
+     - moderate
+     - The stage-1 offset was sized with nfet_01v8's matching, 3.36 mV um,
+       but both devices are lvt, at 5.46 mV um in the kit. With the first
+       sizes (36/1 and 54/1.5) a side carries 1.09 mV, 1.55 mV
+       differentially at the hold nodes, against the 0.8 mV share.
+     - Input device 48/1.33 and load 72/2, the largest that the track time
+       allows: 1.15 mV over 40 seeds of a scratch operating point. The
+       share is still missed, so path_offset stays pending (note "Stage-1
+       offset of the lvt pair").
+     - ``spurs`` path_offset at three corners; pending.
+   * - R33
+     - minor
+     - The hold level now follows the stage-1 replica instead of V_M. At
+       ss_cold it is 0.687 V against V_M of 0.603 V, and the sampling
+       switch keeps 0.236 V of overdrive against the plan's 0.3 V; the
+       tracked hold node's third harmonic is -61.2 dBc there.
+     - None. The track time constant and the tap's harmonic are met with
+       it; a lower level would need a lower current density in stage 1
+       and so larger devices on the hold node.
+     - ``frontend`` track_tau at three corners and the crossings;
+       ``harmonic`` hold-node figure.
+   * - R34
+     - minor
+     - The rail's feed PMOS leaves saturation at ff, 105 C, 1.62 V (V_DS
+       0.224 V against V_dsat 0.255 V). With a 3 sigma feed mismatch and
+       every path at the full-scale peak, the shunt keeps 4 % of the feed
+       at sf, -40 C, and regulation is lost at 1.36 times full scale.
+     - The feed's NMOS mirror was enlarged to 12/1.33. At the specified
+       full scale the shunt keeps its current at every corner and
+       crossing, so the PMOS feed was left as it is.
+     - ``frontend`` stage1_level at three corners and the crossings.
+   * - R35
+     - minor
+     - Stage 1 takes 6.75 mW at tt with its rail (1.6 mW of it the shunt's
+       standing current) against the 6 mW share of the power budget.
+     - None. The tap's total at tt is well inside the 35 mW target.
+     - ``hold`` power at tt.
+   * - R36
+     - minor
+     - Comments disagreed with the netlists: stage-1 sizes and W/L, the
+       rail's feed ratio, and vref's cap, which no longer holds the input
+       buffer's replica.
+     - Comments corrected with the final sizes.
+     - None needed.
 
 2. Outcome of the covering runs
 ------------------------------
