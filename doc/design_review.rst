@@ -348,9 +348,9 @@ pending is on ``signoff/pending`` with its reason.
        0.224 V against V_dsat 0.255 V). With a 3 sigma feed mismatch and
        every path at the full-scale peak, the shunt keeps 4 % of the feed
        at sf, -40 C, and regulation is lost at 1.36 times full scale.
-     - The feed's NMOS mirror was enlarged to 12/1.33. At the specified
-       full scale the shunt keeps its current at every corner and
-       crossing, so the PMOS feed was left as it is.
+     - The feed's NMOS mirror was enlarged to 12/1.33. In the same 3 sigma
+       case the rail still regulates at the specified full scale, so the
+       PMOS feed was left as it is.
      - ``frontend`` stage1_level at three corners and the crossings.
    * - R35
      - minor
