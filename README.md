@@ -24,19 +24,26 @@ file in `spice/`.
  inp/inn ─▶ input_buffer ─▶ sampler ×8 ─▶ bank ×8 ────────▶ recombiner ─▶ driver ─▶ outp/outn
             AC-coupled      stage 1:      stage 2: 8 caps   stage 3: read   CS push-pull,
             all-NMOS        lvt switch,   per side, write   node coupled    AC-coupled,
-            push-pull       250 fF, split in WW_x, dynamic  through 0.6 pF, CMFB, into
-            follower        inverter that inverters on one  each half       1 pF ∥ 2 kΩ
-                            rests at V_M  self-biased load  auto-zeroed     per side
+            push-pull       250 fF, NMOS  in WW_x, dynamic  through 0.6 pF, CMFB, into
+            follower,       CS on NMOS    inverters on one  each half       1 pF ∥ 2 kΩ
+            held level vcm  diode from vh self-biased load  auto-zeroed     per side
                                                             in WW_x
  ph[7:0] ─▶ clocks: sampling clocks, E3 latches, WW/WR latches
  sequencer (rtl/sequencer.sv) ─▶ selw[63:0], selr[63:0] ─▶ bank_drive ×8: pi = selw ∧ WW, po = selr ∧ WR
- ibias ─▶ bias: vbn, vbp            vref: replica of the stage-2 inverter, gives V_M
+ ibias ─▶ bias: vbn, vbp            stage1_rail: shunt regulator of vh, replica at V_M
+                                    vref: replica of the stage-2 inverter, gives V_M to the benches
 ```
 
-Each stage has a level of its own. Stage 1 is a stage-2 inverter at 4.5
-times its width, split at the output so that its PMOS and header form the
-load, and its output rests at V_M at every corner. Its current is 4.5 times
-the vref replica's. The stage-2 inverter is an lvt NMOS of 12/0.75 and a
+Each stage has a level of its own. Each side of stage 1 is an lvt NMOS
+common-source device (48/1.33) on an lvt NMOS diode load (72/2) from a
+shared rail vh, both at W/L 36, so its gain is close to -1 in weak and
+strong inversion alike. The hold nodes rest at the level vcm, which the
+input buffer's pull-up replica takes from an NMOS diode of half an input
+device carrying the replica's own 80 µA from ibias, so every stage-1
+device carries about 160 µA at every corner (148 to 178 µA over the three
+corners). One shunt regulator (`spice/stage1_rail.spice`) holds vh so
+that a replica half rests at the trip point of a stage-2 inverter, which
+is V_M, and so every stage-1 output rests at V_M. The stage-2 inverter is an lvt NMOS of 12/0.75 and a
 stack of two 32/0.15 PMOS, with its footer and header on the output side.
 The read node of each path reaches its stage-3 pair through a series cap.
 While WW_x holds the path's caps off the read node, the shared load rests at
@@ -326,8 +333,10 @@ with 1 pF and 2 kΩ per side.
 | band | tones at 21.875, 71.875 and 121.875 MHz at code 1, 115 ns, fitted jointly with their hold images over 32 slots | band |
 | noise | command bench (`tillertap/noise.py`): .noise of each block in its active state, the sampled noise of three transfers and of the stage-3 reset loop, at 105 C; an estimate, since ngspice has no periodic noise analysis | noise |
 | startup | supply ramp 0 to vdd in 100 ns, clocks stopped, selects low, 2.5 µs in steps of up to 2 ns | startup |
-| stability | loop gain by Tian's method of the CMFB loop, vref and a stage-2 load, with their real loads | stability |
+| stability | loop gain by Tian's method of the CMFB loop, vref, a stage-2 load and the stage-1 rail loop, with their real loads | stability |
+| harmonic | a full-scale 110 MHz tone at code 1, 292.5 ns; the third harmonic, folded to 70 MHz, of the hold nodes, the stage-1 outputs at the end of their write windows, the read nodes and the summing node late in their E3 slots and the output, each fitted over five frames from 192 ns (`tillertap/harmonic.py`) | harmonic, harmonic_stretch (R31) |
 | sequencer | command bench: the cocotb bench on Icarus (`tests/sequencer`) | sequencer, sequencer_reset |
+| flow | command bench (`make flow`, `flow/run.py`): the stock OpenROAD-flow-scripts flow on sky130hd for `rtl/sequencer.sv`, slow and fast corners with a 5 % derate; route violations and the worst setup and hold slack read from the flow's own reports (`tillertap/flowreport.py`) | route, setup_slack, hold_slack |
 | frontend | input buffer and the samplers of all eight paths with the real clocks, path 0 with its bank and drive, the others with the bank's input load | project rows for review items R1, R2, R9 |
 | backend | recombiner and driver with the real clocks, read steps timed as a bank's, stage currents and gains | project rows for review items R6, R8 |
 | load_offset | one bank and its stage-3 inputs with mismatch, ten seeds at tt: the load offset left at the stage-3 gates after the auto-zero | load_offset (R11) |
