@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tillertap import waves
+from tillertap import post, waves
 from tillertap.measure import FS, SLOT
 
 # ------------------------------------------------------------------
@@ -266,22 +266,7 @@ def main(arguments=None):
               file=sys.stderr)
         return 1
 
-    # Every figure is computed and checked before any is printed.
-    try:
-        found = figures(load(path))
-        bad = [name for name, value in found if not math.isfinite(value)]
-        if bad:
-            raise ValueError(f"not finite: {', '.join(bad)}")
-    except ValueError as error:
-        message = str(error)
-        if str(path) not in message:
-            message = f"{path}: {message}"
-        print(f"harmonic: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in found:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.report("harmonic", path, lambda: figures(load(path)))
 
 
 if __name__ == "__main__":

@@ -148,9 +148,16 @@ def main(arguments=None):
               file=sys.stderr)
         return 1
 
+    return report(f"post {bench}", path,
+                  lambda: compute(waves.load(path, columns)))
+
+
+def report(label, path, compute):
+    """Print the figures that compute returns, or its error with the
+    record's path; 0 or 1 as the exit status."""
     # Every figure is computed and checked before any is printed.
     try:
-        figures = compute(waves.load(path, columns))
+        figures = compute()
         bad = [name for name, value in figures if not math.isfinite(value)]
         if bad:
             raise ValueError(f"not finite: {', '.join(bad)}")
@@ -158,7 +165,7 @@ def main(arguments=None):
         message = str(error)
         if str(path) not in message:
             message = f"{path}: {message}"
-        print(f"post {bench}: {message}", file=sys.stderr)
+        print(f"{label}: {message}", file=sys.stderr)
         return 1
 
     for name, value in figures:
