@@ -67,3 +67,15 @@ The path gain at ss_cold is set by stages 1 and 2 in weak inversion, where
 each stage's gain follows its current and so its VT mismatch. None of the
 three attempts moved it (1.15 % against 0.7 %), and more gate area meets
 the same hold-node and power limits. It stays on ``signoff/pending`` too.
+
+4. After the stage-1 change
+---------------------------
+
+Stage 1 was rebuilt later for its current and its linearity, not as a
+fourth attempt on these rows: an lvt pair of 48/1.33 on lvt diode loads of
+72/2 from a regulated rail, at 148 to 178 uA a side over the corners. The
+spurs bench of that circuit (ten seeds a corner, commit 88659fd, schematic
+with the extracted bank) gives a path offset of 1.24, 1.28 and 1.26 mV and
+a path gain spread of 0.57, 1.30 and 0.52 % at tt, ss_cold and ff_hot
+(note "Stage-1 offset of the lvt input pair"). Both rows stay on
+``signoff/pending``.

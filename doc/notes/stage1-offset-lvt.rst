@@ -34,3 +34,15 @@ at ss_cold from 104 to 126 ps, and the loads are 72/2 (144 um2), both
 still at W/L = 36. The same testbench then gives 1.15 mV, still above
 the 0.8 mV share, so the path offset row stays on the pending list until
 the spurs testbench has been run on this stage 1.
+
+4. Figures
+----------
+
+The spurs bench with ten seeds a corner (``signoff sim
+signoff/tiller_tap.toml spurs --corner tt,ss_cold,ff_hot``, schematic with
+the extracted bank, commit 88659fd) gives a path offset at the tap input of
+1.24, 1.28 and 1.26 mV at tt, ss_cold and ff_hot, against 1.27, 1.21 and
+1.35 mV with the split-inverter stage 1 in the whole run of acc9527. The
+input buffer's gain fell from +4.3 to +0.4 dB in the same change, so the
+stage-1 offset is divided by less on its way to the input, and the row
+stays on the pending list.
