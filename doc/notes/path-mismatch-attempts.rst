@@ -74,7 +74,7 @@ the same hold-node and power limits. It stays on ``signoff/pending`` too.
 Stage 1 was rebuilt later for its current and its linearity, not as a
 fourth attempt on these rows: an lvt pair of 48/1.33 on lvt diode loads of
 72/2 from a regulated rail, at 148 to 178 uA a side over the corners. The
-spurs bench of that circuit (ten seeds a corner, commit 88659fd, schematic
+spurs bench of that circuit (ten seeds a corner, commit bfc52f9, schematic
 with the extracted bank) gives a path offset of 1.24, 1.28 and 1.26 mV and
 a path gain spread of 0.57, 1.30 and 0.52 % at tt, ss_cold and ff_hot
 (note "Stage-1 offset of the lvt input pair"). Both rows stay on

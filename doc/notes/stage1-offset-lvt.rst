@@ -40,7 +40,7 @@ the spurs testbench has been run on this stage 1.
 
 The spurs bench with ten seeds a corner (``signoff sim
 signoff/tiller_tap.toml spurs --corner tt,ss_cold,ff_hot``, schematic with
-the extracted bank, commit 88659fd) gives a path offset at the tap input of
+the extracted bank, commit bfc52f9) gives a path offset at the tap input of
 1.24, 1.28 and 1.26 mV at tt, ss_cold and ff_hot, against 1.27, 1.21 and
 1.35 mV with the split-inverter stage 1 in the whole run of acc9527. The
 input buffer's gain fell from +4.3 to +0.4 dB in the same change, so the
