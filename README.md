@@ -244,34 +244,32 @@ circuit is still drifting when the agreement bench fits it (note
 The block benches were run outside CI at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, on the
 schematic with the extracted bank (`make crossed`, which runs
-`tests/cases/crossed.toml`, on commit 7e855e9, with the stage-3 reset
-sources at 160/4 and the front-end bench with one bank). The table gives each figure against the limit
-of its project row. A figure outside its limit is marked with an asterisk
-and stands on `signoff/pending`.
+`tests/cases/crossed.toml`, on commit d5e5977, the circuit of section 2.1).
+The table gives each figure against the limit of its project row. A figure
+outside its limit is marked with an asterisk and stands on
+`signoff/pending`. The phase margin is the worst of the four loops, which
+at every crossing is the stage-1 rail's.
 
 | Crossing | V_M (V) | gate_margin (V) | stage1_level (V) | track_tau (ps) | write_residue (%) | slot_error (%) | out_cm (V) | startup (ns) | phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | | ≥ 0.15 | ±0.15 | ≤ 150 | ≤ 0.1 | ≤ 1 | 0.8 to 1.0 | ≤ 1000 | ≥ 45 |
-| fs, -40 C, 1.62 V | 0.678 | 0.234 | +0.021 | 100.4 | 0.003 | 0.56 | 0.902 | 536 | 92.5 |
-| sf, -40 C, 1.62 V | 0.566 | 0.414 | +0.024 | 54.1 | 0.005 | 0.18 | 0.844 | 657 | 93.7 |
-| fs, 105 C, 1.98 V | 1.023 | 0.296 | +0.011 | 170.8 * | 0.004 | 0.92 | 0.946 | 737 | 91.2 |
-| sf, 105 C, 1.98 V | 0.920 | 0.465 | +0.006 | 107.6 | 0.0002 | 0.47 | 0.892 | 780 | 89.7 |
-| ff, 105 C, 1.62 V | 0.795 | 0.233 | +0.020 | 186.1 * | 0.027 | 0.09 | 0.882 | 797 | 92.7 |
-| ss, -40 C, 1.98 V | 0.804 | 0.471 | +0.006 | 56.2 | 0.00002 | 1.36 * | 0.910 | 519 | 87.7 |
-| ss, -40 C, 1.62 V, res and cap low | 0.607 | 0.313 | +0.033 | 69.1 | 0.040 | 0.53 | 0.890 | 448 | 96.5 |
-| ff, 105 C, 1.98 V, res and cap high | 1.004 | 0.374 | +0.008 | 139.1 | 0.0003 | 0.64 | 0.904 | 1030 * | 91.3 |
+| fs, -40 C, 1.62 V | 0.686 | 0.228 | +0.002 | 127.1 | 0.074 | 0.56 | 0.902 | 636 | 73.7 |
+| sf, -40 C, 1.62 V | 0.577 | 0.354 | -0.001 | 79.9 | 0.036 | 0.18 | 0.844 | 691 | 79.7 |
+| fs, 105 C, 1.98 V | 1.026 | 0.662 | -0.012 | 91.7 | 0.033 | 0.92 | 0.946 | 719 | 61.6 |
+| sf, 105 C, 1.98 V | 0.922 | 0.691 | -0.005 | 76.7 | 0.014 | 0.47 | 0.892 | 777 | 57.7 |
+| ff, 105 C, 1.62 V | 0.800 | 0.425 | -0.010 | 122.7 | 0.056 | 0.09 | 0.882 | 789 | 74.2 |
+| ss, -40 C, 1.98 V | 0.806 | 0.591 | -0.001 | 54.6 | 0.028 | 1.36 * | 0.910 | 637 | 62.6 |
+| ss, -40 C, 1.62 V, res and cap low | 0.621 | 0.245 | -0.001 | 114.6 | 0.038 | 0.53 | 0.890 | 645 | 79.8 |
+| ff, 105 C, 1.98 V, res and cap high | 1.005 | 0.698 | -0.016 | 80.1 | 0.016 | 0.64 | 0.904 | 1022 * | 60.9 |
 
-Before the changes to stage 3, the driver and the input buffer, the slot
-error missed at six crossings (up to 4.47 %), the output common mode at four
-(0.662 to 1.034 V) and the gate margin at three (0.123 to 0.146 V). After
-them, the slot error misses only at ss, -40 C, 1.98 V, and start-up at ff,
-105 C, 1.98 V with res and cap high comes in 30 ns late. The sampling
-network's time constant now misses at the two hot crossings with a fast
-NMOS (171 and 186 ps against 150 ps), because the enlarged stage-1 NMOS
-loads the hold node; the track then still settles to within 10^-5 in its
-2.35 ns. V_M is the front-end bench's. The larger reset sources and the
-start-up bench's 2 ns steps moved the start-up times at the crossings by up
-to 66 ns either way, and left the miss at ff, 105 C, 1.98 V as it was.
+With the rebuilt stage 1 the hold nodes rest at the level of the stage-1
+replica instead of V_M, so the sampling network's time constant at the two
+hot crossings with a fast NMOS fell from 171 and 186 ps to 92 and 123 ps,
+and it now meets its row at every crossing. The rail holds every stage-1
+output within 16 mV of V_M. The slot error at ss, -40 C, 1.98 V and the
+start-up at ff, 105 C, 1.98 V with res and cap high, where the driver's
+gates settle last, are as before (1.36 % and 1022 ns against 1030 ns),
+because neither stage 3 nor the driver changed.
 
 Rows not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints.
