@@ -373,10 +373,12 @@ The table gives what the covering benches showed in the whole run of
 ``.ci/run`` on commit 2b57680, on the schematic with the extracted bank, at
 tt, ss_cold and ff_hot, and in the runs named where they were made outside
 CI. The crossed corners were run by ``make crossed`` on the same circuit.
-R25 to R31 cite the whole run of commit acc9527, on the same circuit with
-the spurs and agreement benches added, the bank's fingers merged and the
-characterisation's start mended, and name the run of a4a520c where they
-compare.
+R25 to R28 and R30 cite the whole run of commit acc9527, on the same
+circuit with the spurs and agreement benches added, the bank's fingers
+merged and the characterisation's start mended, and name the run of
+a4a520c where they compare. R29, R31 and R32 to R36 cite the whole run of
+commit 7ce1cce, with the rebuilt stage 1, its rail and the input buffer's
+lower gain, and the crossings of ``make crossed`` on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -489,24 +491,40 @@ compare.
      - Start-up settles in 656, 697 and 630 ns, vbr last at each corner
        (692, 770 and 630 ns in the run of a4a520c).
    * - R29
-     - The hold bench reads 47.4 mW at tt, 14.9 mW at ss_cold and
-       109.4 mW at ff_hot.
+     - The hold bench reads 28.7 mW at tt, 17.5 mW at ss_cold and
+       47.3 mW at ff_hot (47.4, 14.9 and 109.4 mW before). Each stage-1
+       side carries 168, 148 and 178 uA, set by ibias through the held
+       level, against 864, 84 and 2201 uA before.
    * - R30
      - The whole run took 236.3 CPU-minutes and 46.4 minutes on 8 cores,
        against 200 CPU-minutes (386.9 and 77.1 in the run of a4a520c):
        spurs about 101 (162 to 215 CPU-s a sample on average) and
        agreement about 47 (a 340 ns record, note "Agreement bench: fit
        window and the drift at ss_cold"). Pending after three attempts
-       (note "Whole CI run over its CPU time").
+       (note "Whole CI run over its CPU time"). The run of 7ce1cce adds
+       the harmonic and flow benches (section 6 of the README).
    * - R31
-     - The model's SFDR, worst of ten seeds, is 41.11, 30.31 and 45.37 dBc
-       at tt, ss_cold and ff_hot, and in every sample the third harmonic
-       folded to 95.3125 MHz leads. With mismatch off the model gives
-       31.92 dBc at ss_cold where the whole tap's tone run gives 32.7 dBc;
-       in the run of a4a520c the start of R26 had set a path-gain image
-       ahead of it (19.19 dBc) and the cubic terms wrong (-48.8 dBc).
-       sfdr misses at ss_cold (pending); the repair of stage 3 and stage 1
-       comes next.
+     - The harmonic bench's output reads -48.03, -45.40 and -50.50 dBc at
+       tt, ss_cold and ff_hot (110 MHz, folded to 70 MHz), against
+       -41.31, -30.95 and -44.57 dBc on the earlier circuit; the summing
+       node, -51.08, -47.71 and -53.45 dBc, now leads at every corner. The
+       model's SFDR, worst of ten seeds, is 45.47, 39.83 and 46.81 dBc, so
+       sfdr is met at every corner; the stretch row of 42 dBc is still
+       missed at ss_cold.
+   * - R32
+     - The spurs bench gives a path offset of 1.24, 1.28 and 1.26 mV at
+       tt, ss_cold and ff_hot (1.27, 1.21 and 1.35 mV before); pending.
+   * - R33
+     - track_tau is 82.1, 126.0 and 72.8 ps at tt, ss_cold and ff_hot and
+       at most 127.1 ps at the crossings; the hold node's third harmonic
+       in the harmonic bench is -72.3, -59.0 and -72.7 dBc.
+   * - R34
+     - stage1_level is -0.001, -0.004 and -0.017 V at tt, ss_cold and
+       ff_hot and within -0.016 to +0.002 V at the eight crossings.
+   * - R35
+     - See R29.
+   * - R36
+     - None needed.
 
 3. Checks that found nothing
 ----------------------------
