@@ -295,9 +295,12 @@ pending is on ``signoff/pending`` with its reason.
      - Stage 1 draws 4.5 times the vref replica's trip current, so the tap
        takes 47.4 mW at tt against 50 mW and 109 mW at ff_hot. R20 and R24
        had said it drew well under the limit.
-     - R20 and R24 corrected. A stage-1 current set apart from V_M is the
-       next change to the circuit.
-     - ``hold`` power at tt; pending.
+     - R20 and R24 corrected. Stage 1 rebuilt as an lvt common-source
+       device on an lvt diode load from a shared rail: its current is set
+       by ibias through the held level, and one shunt loop holds the rail
+       so that a replica half rests at V_M.
+     - ``hold`` power at tt, printed at ss_cold and ff_hot; ``stability``
+       and ``startup`` with the rail loop.
    * - R30
      - serious
      - The whole CI run took 192 to 230 CPU-minutes before the agreement
@@ -317,9 +320,13 @@ pending is on ``signoff/pending`` with its reason.
        at ss_cold (-40.3 dBc at tt), which alone takes SFDR below 36 dBc.
        Stage 3 makes most of it, stage 1 is still settling at ss_cold.
      - The model takes each stage's cubic term from the characterisation
-       at full scale and shows the miss. The repair of stage 3 and stage 1
-       is the next change to the circuit.
-     - ``spurs`` sfdr at ss_cold; pending.
+       at full scale. Stage 1 rebuilt (R29), so that it settles within its
+       write window at ss_cold, and the input buffer's pull-down driven
+       by 7 of its 56 um, which takes the buffer's gain from +4.3 to
+       +0.4 dB and every later stage's swing down with it. Stage 3 is
+       unchanged.
+     - ``harmonic`` row at most -42 dBc at three corners (project row);
+       ``spurs`` sfdr at every corner.
    * - R32
      - moderate
      - The stage-1 offset was sized with nfet_01v8's matching, 3.36 mV um,
