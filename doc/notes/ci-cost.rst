@@ -97,3 +97,34 @@ they would have to come down by about a third, which needs a
 characterisation built otherwise (for instance the per-path mismatch from
 operating points and one shorter transient for what the paths share),
 checked against the present one at three corners.
+
+6. With the harmonic and flow benches
+-------------------------------------
+
+The whole ``.ci/run`` of 7ce1cce, on a clean clone with an empty HOME and
+8 cores, took 321.4 CPU-minutes (19,123 s user and 160 s system) and 62.4
+minutes. It adds the harmonic bench (three 292.5 ns whole-circuit runs)
+and the sequencer's flow, and runs the rebuilt stage 1 with its rail.
+Three block benches of ``make crossed`` ran beside it for its first 20
+minutes. The same reading of the run folders gives:
+
+=================================== ====== ================ ==============
+Bench                               Runs   CPU-minutes      acc9527
+=================================== ====== ================ ==============
+spurs                               31     115              101
+agreement                           3      52               47
+tap                                 3      37               27
+harmonic                            3      37               none
+hold                                3      25               20
+band                                3      21               12
+flow                                1      10               none
+backend, startup, frontend          9      16               17
+load_offset, stability, noise,      17     3                2
+sequencer
+planted faults                      3      6                4
+=================================== ====== ================ ==============
+
+Every whole-circuit run took about two fifths longer than in the run of
+acc9527. One deck run side by side on both circuits under the same load
+took about 6 % longer with the rebuilt stage 1, so most of the rise is the
+machine's load. The budget stays missed and on the pending list.

@@ -75,7 +75,7 @@ and the two sides mirrored about the array's axis.
 ### 2.1 Rows of the specification
 
 The figures below come from one whole run of `.ci/run` on a clean clone of
-commit acc9527 (`signoff run` of `signoff/bank.toml` and
+commit 7ce1cce (`signoff run` of `signoff/bank.toml` and
 `signoff/tiller_tap.toml`) on this kind of machine with 8 cores. Every block
 is simulated from its schematic with estimated wire loads, except the
 stage-2 bank, whose drawn layout is extracted (capacitance only, fingers
@@ -88,31 +88,42 @@ process and supply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, burst error (dB) | ≤ -20 | -32.9 | | | met |
-| function, burst error (dB) | ≤ -20 | -32.9 | -32.2 | -32.2 | met |
-| delay error (ps) | ≤ 50 | 7.2 | 11.8 | 3.4 | met |
-| hold, code 8 less code 1 (dB) | ±0.5 | +0.002 | +0.049 | -0.006 | met |
-| band flatness (dB) | ≤ 2.5 | 1.45 | 1.28 | 1.51 | met |
-| noise at 105 C, estimate (mV rms) | ≤ 1.0 | 0.363 | 0.304 | 0.415 | met |
-| power (mW) | ≤ 50 | 47.4 | | | met |
-| startup settling (ns) | ≤ 1000 | 656 | 697 | 630 | met |
-| stability, worst phase margin (deg) | ≥ 45 | 89.3 | 94.4 | 91.1 | met |
+| function_tt, burst error (dB) | ≤ -20 | -33.8 | | | met |
+| function, burst error (dB) | ≤ -20 | -33.8 | -34.4 | -32.6 | met |
+| delay error (ps) | ≤ 50 | 3.1 | 3.8 | 1.8 | met |
+| hold, code 8 less code 1 (dB) | ±0.5 | -0.001 | +0.028 | -0.007 | met |
+| band flatness (dB) | ≤ 2.5 | 1.47 | 1.37 | 1.52 | met |
+| noise at 105 C, estimate (mV rms) | ≤ 1.0 | 0.466 | 0.445 | 0.499 | met |
+| power (mW) | ≤ 50 | 28.7 | | | met |
+| startup settling (ns) | ≤ 1000 | 648 | 687 | 623 | met |
+| stability, worst phase margin (deg) | ≥ 45 | 62.4 | 80.7 | 59.2 | met (the stage-1 rail) |
 | sequencer failures, unknown outputs | 0, 0 | 0, 0 | | | met (Icarus) |
-| sfdr, model, worst of 10 seeds (dBc) | ≥ 36 | 41.11 | 30.31 | 45.37 | missed at ss_cold |
-| offset_tones, model, worst of 10 seeds (dBc) | ≤ -30 | -36.62 | -37.29 | -35.69 | met |
-| model_gain, model less transistors (dB) | ±0.3 | +0.171 | -0.235 | +0.177 | met |
-| sfdr_stretch, model (dBc) | ≥ 42 | 41.11 | 30.31 | 45.37 | stretch, missed at tt and ss_cold |
-| setup_slack, hold_slack, route | | | | | not built (flow) |
+| sfdr, model, worst of 10 seeds (dBc) | ≥ 36 | 45.47 | 39.83 | 46.81 | met |
+| offset_tones, model, worst of 10 seeds (dBc) | ≤ -30 | -33.70 | -33.70 | -33.18 | met |
+| model_gain, model less transistors (dB) | ±0.3 | +0.138 | +0.159 | +0.128 | met |
+| setup_slack, routed sequencer (ns) | ≥ 0 | +0.160 | | | met (slow and fast cells) |
+| hold_slack, routed sequencer (ns) | ≥ 0 | +0.266 | | | met (slow and fast cells) |
+| route, detailed-routing violations | 0 | 0 | | | met |
+| sfdr_stretch, model (dBc) | ≥ 42 | 45.47 | 39.83 | 46.81 | stretch, missed at ss_cold |
+| delay_500 | ≤ 50 | | | | stretch, not built (fast) |
 
-At tt the tap delays codes 8, 4 and 1 by 161.960, 81.950 and 21.949 ns, a
-latency L of 1.953 ns, with a gain of +4.5 dB at f0 (+7.6 dB at ss_cold and
-+0.6 dB at ff_hot). Power at tt is 47.4 mW, of which stage 1 takes the
-largest share; at ff_hot the hold bench reads 109 mW, where no limit applies.
-The output against the held input, delayed by 20 ns × code + L, is
-plotted below (`doc/tap_tt.png`, made by `python3 -m tillertap.plots` from
-the tap record at tt of that run).
+At tt the tap has a gain of +0.8 dB at f0 at code 8 (+1.6 dB at ss_cold
+and -1.0 dB at ff_hot). Power at tt is 28.7 mW; the hold bench reads
+17.5 mW at ss_cold and 47.3 mW at ff_hot, where no limit applies (47.4,
+14.9 and 109.4 mW with the earlier stage 1, whose current followed the
+vref replica's). The output against the held input, delayed by
+20 ns × code + L, is plotted below (`doc/tap_tt.png`, made by
+`python3 -m tillertap.plots` from the tap record at tt of the same run).
 
 ![tap output at codes 4, 8 and 1](doc/tap_tt.png)
+
+The sequencer goes through the stock OpenROAD-flow-scripts flow on
+sky130hd by one script (`make flow`, `flow/run.py`), which repairs and
+times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell
+libraries together with a 5 % early and late derate. The routed block is
+178 µm square with 1,397 cells (128 flip-flops and 396 tap cells among
+them). Its worst setup path is a select output against its budget of one
+slot after its own phase.
 
 ### 2.2 Design review rows
 
@@ -125,21 +136,38 @@ tt, ss_cold and ff_hot, and its layout fault caught. The cell is 202.8 µm by
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gate_margin, input buffer (V) | ≥ 0.15 | 0.359 | 0.313 | 0.374 | met |
-| stage1_level, against V_M (V) | ±0.15 | +0.008 | +0.032 | +0.007 | met |
-| track_tau (ps) | ≤ 150 | 97.3 | 77.8 | 124.4 | met |
-| write_residue (%) | ≤ 0.1 | 0.0001 | 0.068 | 0.0002 | met |
+| gate_margin, input buffer (V) | ≥ 0.15 | 0.506 | 0.245 | 0.698 | met |
+| stage1_level, against V_M (V) | ±0.15 | -0.001 | -0.004 | -0.017 | met |
+| track_tau (ps) | ≤ 150 | 82.1 | 126.0 | 72.8 | met |
+| write_residue (%) | ≤ 0.1 | 0.028 | 0.043 | 0.028 | met |
 | slot_error, stage 3 (%) | ≤ 1 | 0.53 | 0.79 | 0.33 | met |
 | out_cm (V) | 0.8 to 1.0 | 0.896 | 0.891 | 0.907 | met |
 | load_offset after auto-zero, sigma of 10 seeds (mV) | ≤ 0.4 | 0.079 | | | met |
-| sfdr_nominal, model, mismatch off (dBc) | ≥ 36 | 41.65 | | | met |
-| startup_typical (ns) | ≤ 1000 | 656 | | | met |
+| harmonic, third harmonic at full scale (dBc) | ≤ -42 | -48.03 | -45.40 | -50.50 | met |
+| harmonic_stretch (dBc) | ≤ -45 | -48.03 | -45.40 | -50.50 | stretch, met |
+| sfdr_nominal, model, mismatch off (dBc) | ≥ 36 | 46.77 | | | met |
+| startup_typical (ns) | ≤ 1000 | 648 | | | met |
+
+The harmonic bench drives a full-scale 110 MHz tone at code 1 through the
+whole tap and gives the third harmonic, folded to 70 MHz, of each stage's
+samples as the tap reads them (design review R31). The summing node of
+stage 3 now makes most of it at every corner. The figures of the earlier
+circuit, from the same bench, are given for comparison (note "Harmonic
+bench: tone, window and read instants").
+
+| Third harmonic (dBc) | tt | ss_cold | ff_hot | earlier circuit, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| hold node | -72.3 | -59.0 | -72.7 | -53.3 / -56.1 / -53.8 |
+| stage-1 output, end of write window | -65.9 | -57.9 | -66.5 | -56.2 / -44.5 / -54.0 |
+| read node, late in E3 | -62.1 | -72.2 | -63.5 | -52.7 / -40.7 / -52.3 |
+| summing node | -51.1 | -47.7 | -53.4 | -43.8 / -32.2 / -46.2 |
+| output | -48.0 | -45.4 | -50.5 | -41.3 / -31.0 / -44.6 |
 
 The planted faults of `signoff/tiller_tap.toml` were all caught in that
 run: the read pointer without its + 1 (sequencer bench), a self-biased
-load's input tied to the supply (startup_typical) and path 3's stage-1
-diode load at half width, which took sfdr_nominal from 41.65 to 21.16 dBc
-in the patched copy's spurs run at tt.
+load's input tied to the supply (startup_typical, 2400 ns) and path 3's
+stage-1 diode load at half width, which took sfdr_nominal from 46.77 to
+22.47 dBc in the patched copy's spurs run at tt.
 
 ### 2.3 Mismatch and spurs
 
@@ -153,29 +181,27 @@ shares therefore stays in the figure.
 
 | Row | Budget | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| path_gain (%) | ≤ 0.7 | 0.51 | 1.55 | 0.47 | missed at ss_cold |
-| path_offset, at the input (mV) | ≤ 1.0 | 1.27 | 1.21 | 1.35 | missed |
-| cap_offset, at the input (mV) | ≤ 2.0 | 1.18 | 0.97 | 1.35 | met |
-| cap_gain (%) | ≤ 1.5 | 0.28 | 1.09 | 0.13 | met |
-| skew (ps) | ≤ 10 | 1.95 | 4.20 | 1.29 | met |
+| path_gain (%) | ≤ 0.7 | 0.57 | 1.30 | 0.52 | missed at ss_cold |
+| path_offset, at the input (mV) | ≤ 1.0 | 1.24 | 1.28 | 1.25 | missed |
+| cap_offset, at the input (mV) | ≤ 2.0 | 1.61 | 1.69 | 1.55 | met |
+| cap_gain (%) | ≤ 1.5 | 0.30 | 1.23 | 0.14 | met |
+| skew (ps) | ≤ 10 | 1.89 | 3.41 | 1.29 | met |
 
-The bank's fingers are merged in this run, so each seed draws another
-mismatch sample than in earlier runs, of the same spread.
+With the input buffer's gain down from +4.3 to +0.4 dB, every offset
+after the buffer is divided by less on its way to the input, so the cap
+offset at the input rose from 1.18, 0.97 and 1.35 mV in the run of acc9527
+to the figures above. The path offset is set by stage 1, whose lvt pair
+gives about 1.15 mV alone with the largest devices that the track time
+allows (design review R32, note "Stage-1 offset of the lvt input pair").
 
 With mismatch off the agreement bench's characterisation gives a path gain
-spread (largest less smallest) of 0.73, 1.69 and 0.75 % and a path offset
-spread of 0.05, 1.02 and 0.06 mV at tt, ss_cold and ff_hot. At ss_cold the
-whole run of a4a520c gave 3.88 % and 9.43 mV there: the bench's transient
-started with every stage 1 off, because in the operating point the hold
-nodes sat where ngspice's gmin put them, and its first two frames read
-up to 60 % high. The bench now ties the hold nodes to the input's common
-mode in the operating point and lets them go at 20 ps (note
-"Characterisation figures that follow the order of the levels", sections
-3 and 4). What is left follows the order in which the transient steps
-each path through its four levels, most at ss_cold, where stage 1 is
-still settling when its write window closes (design review R31). The path
-offset, 1.2 to 1.35 mV, is set by stage 1 (three attempts in
-`doc/notes/path-mismatch-attempts.rst`).
+spread (largest less smallest) of 0.67, 1.18 and 0.90 % and a path offset
+spread of 0.15, 0.30 and 0.26 mV at tt, ss_cold and ff_hot (1.69 % and
+1.02 mV at ss_cold with the earlier stage 1). The pattern has the same
+signs at every corner, as one that the characterisation itself leaves
+would (note "Characterisation figures that follow the order of
+the levels"). The path offset and the path gain at ss_cold stay on
+`signoff/pending` (three attempts in note "Path mismatch attempts").
 
 The model (`tillertap/model.py`) takes each path's sampling instant, gain,
 offset and cubic term, each cap's gain and offset, the droop, the kT/C of
@@ -183,61 +209,55 @@ the three sampling events, each path's E3 pulse width and centre, and the
 input buffer's and driver's f0 gain and cubic term from those runs, and
 gives the spectrum of 4096 output slots (1040 cycles of f0) at every code.
 SFDR leaves aside the lines at multiples of 6.25 MHz, which the offset
-tones row judges. In every sample at every corner the largest spur is the
-third harmonic folded to 95.3125 MHz, at code 8: 41.9, 30.3 and 46.1 dBc
-below f0 in the first seed at tt, ss_cold and ff_hot, and 41.65 and 31.92
-dBc with mismatch off at tt and ss_cold. The whole tap's tone run of design
-review R31 gives 32.7 dBc at ss_cold with mismatch off, so the model now
-follows the transistors there; sfdr stays missed at ss_cold until stage 3
-and stage 1 are repaired. The largest offset tone lies at a multiple of
-50 MHz, where the path offsets put their lines, in 29 of the 31 runs, and
-at 93.75 MHz in two. A sample of the spurs bench takes 162, 209
-and 215 CPU-s on average at tt, ss_cold and ff_hot, against the 90 CPU-s
-aimed at.
+tones row judges. The worst seeds give 45.47, 39.83 and 46.81 dBc at tt,
+ss_cold and ff_hot, and 46.77 dBc with mismatch off at tt, so sfdr is met
+at every corner; the 42 dBc stretch row is missed at ss_cold, in four of
+its ten seeds. A sample of the spurs bench takes 231,
+227 and 213 CPU-s on average at tt, ss_cold and ff_hot, against the 90
+CPU-s aimed at.
 
 ### 2.4 Stage currents and gains
 
-The front-end and back-end benches of the whole run of 2b57680, on the same
-circuit, printed each stage's current.
+The front-end and back-end benches of the same run printed each stage's
+current.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | V_M (V) | 0.791 | 0.621 | 1.005 |
-| input buffer current (mA) | 1.89 | 1.81 | 1.92 |
-| stage-1 current per side, holding (µA) | 864 | 84 | 2201 |
-| stage-2 inverter current (µA) | 196 | 19 | 501 |
+| input buffer current (mA) | 1.85 | 1.82 | 1.84 |
+| stage-1 current per side, holding (µA) | 168 | 148 | 178 |
+| stage-1 rail headroom, vdd less vh (V) | 0.377 | 0.335 | 0.383 |
+| stage-2 inverter current (µA) | 196 | 19 | 500 |
 | stage-3 tail current (µA) | 230 | 223 | 226 |
 | driver current (mA) | 2.55 | 2.28 | 2.85 |
 
-The agreement bench of the run of acc9527 gives each block's f0 gain as
-the tap reads it, from the spurs characterisation without mismatch at full
-scale: stage 2 from a written, held and floating cap read through its
-inverter into the load, stage 3 averaged over its whole E3 slot, and the
-pulse term the output's zero-order hold with each path's E3 width. Their
-product sits 0.1 to 0.6 dB from the model's gain, because the model also
-takes the cubic terms at full scale.
+The agreement bench of the same run gives each block's f0 gain as the tap
+reads it, from the spurs characterisation without mismatch at full scale:
+stage 2 from a written, held and floating cap read through its inverter
+into the load, stage 3 averaged over its whole E3 slot, and the pulse term
+the output's zero-order hold with each path's E3 width. Their product sits
+within 0.15 dB of the model's gain, because the model also takes the cubic
+terms at full scale.
 
 | Block gain at f0 (dB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input buffer | +4.33 | +4.36 | +4.31 |
-| stage 1 | -1.10 | +1.14 | -2.70 |
-| stage 2 | +0.46 | +0.32 | -0.14 |
-| stage 3 | -0.86 | -0.11 | -2.02 |
-| driver | +1.84 | +2.17 | +1.33 |
+| input buffer | +0.36 | +0.39 | +0.31 |
+| stage 1 | -0.08 | -0.13 | -0.03 |
+| stage 2 | +0.54 | +0.09 | +0.05 |
+| stage 3 | -0.73 | +0.17 | -1.62 |
+| driver | +1.84 | +2.18 | +1.33 |
 | output pulse | -0.84 | -0.85 | -0.84 |
-| product | +3.83 | +7.03 | -0.06 |
-| model, code 8, full scale | +3.61 | +6.39 | -0.20 |
-| whole circuit, code 8, full scale | +3.44 | +6.62 | -0.37 |
+| product | +1.09 | +1.84 | -0.80 |
+| model, code 8, full scale | +0.97 | +1.74 | -0.91 |
+| whole circuit, code 8, full scale | +0.83 | +1.58 | -1.03 |
 
-The gains differ from the plan's table (input buffer -1 dB, stages 1 and 2
-at 0 dB, stage 3 with the driver +2 dB), and the whole circuit's code-8
-gain with its hold spans -0.4 to +6.6 dB over the corners against the
-plan's 0 ± 3 dB, so the gain table stays on `signoff/pending`. The model
-now reads the whole circuit's code-8 gain within -0.23 to +0.18 dB at the
-three corners. At ss_cold, where the start of the characterisation's
-transient had set the model 0.57 dB high in the run of a4a520c, the whole
-circuit is still drifting when the agreement bench fits it (note
-"Agreement bench: fit window and the drift at ss_cold").
+The input buffer's pull-down is driven by 7 of its 56 µm, which took its
+gain from +4.3 to +0.4 dB. That is still 1.4 dB above the plan's table
+(input buffer -1 dB, stages 1 and 2 at 0 dB, stage 3 with the driver
++2 dB), but the whole circuit's code-8 gain with its hold now spans -1.0
+to +1.6 dB over the corners, inside the plan's 0 ± 3 dB, and the noise row
+keeps half its limit in hand. The model reads the whole circuit's code-8
+gain within +0.13 to +0.16 dB at the three corners.
 
 ### 2.5 Crossed corners
 
@@ -353,42 +373,42 @@ harmonic at 95.3125 MHz at k3 A²/4, and droop scales with the code.
 
 ## 6. Run times
 
-The whole `.ci/run` of commit acc9527, from a clean clone with an empty
+The whole `.ci/run` of commit 7ce1cce, from a clean clone with an empty
 HOME on 8 cores, where signoff runs six simulations at once (`make signoff`
-sets `-j`), took 46.4 minutes of wall time and 236.3 minutes of CPU time
-(14,069 s user and 108 s system), against the 200 CPU-minutes within which a
-two-core machine would finish in CI's 120 minutes; the run of a4a520c had
-taken 77.1 and 386.9 minutes, and a second whole run, of e8c5020, with the
-same circuits and benches took 52.0 and 256.5 minutes. The commands print their own CPU time; for
-the plain decks the table gives each run's time from its run folder, since
-every simulation runs on one thread.
+sets `-j`), took 62.4 minutes of wall time and 321.4 minutes of CPU time
+(19,123 s user and 160 s system), against the 200 CPU-minutes within which
+a two-core machine would finish in CI's 120 minutes. Three block benches of
+`make crossed` ran beside it for its first 20 minutes. The whole runs of
+acc9527 and e8c5020, before the harmonic and flow benches and the rebuilt
+stage 1, took 236.3 and 256.5 CPU-minutes. The commands print their own
+CPU time; for the plain decks the table gives each run's time from its run
+folder, since every simulation runs on one thread.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| spurs, characterisation and model | 31 | 162, 209 and 215 CPU-s a sample on average at tt, ss_cold and ff_hot |
-| agreement, characterisation and a 340 ns whole-circuit run | 3 | 962, 946 and 906 CPU-s |
-| tap, 284 ns, extracted bank | 3 | 537, 545 and 512 s |
-| hold, 200 ns, extracted bank | 3 | 406, 420 and 373 s |
-| band, 115 ns, extracted bank | 3 | 228, 249 and 216 s |
-| frontend, backend, startup, stability | 12 | 9 to 161 s each |
+| spurs, characterisation and model | 31 | 231, 227 and 213 CPU-s a sample on average at tt, ss_cold and ff_hot |
+| agreement, characterisation and a 340 ns whole-circuit run | 3 | 1044, 1084 and 976 CPU-s |
+| tap, 284 ns, extracted bank | 3 | 740, 817 and 657 s |
+| harmonic, 292.5 ns, extracted bank | 3 | 749, 814 and 669 s |
+| hold, 200 ns, extracted bank | 3 | 504, 565 and 452 s |
+| band, 115 ns, extracted bank | 3 | 425, 483 and 352 s |
+| flow, OpenROAD on two threads | 1 | 602 CPU-s |
+| frontend, backend, startup, stability | 12 | 20 to 168 s each |
 | load_offset | 10 | about 7 s a sample |
-| planted faults | 3 | 2, 71 and 178 s |
+| planted faults | 3 | 2, 100 and 229 s |
 
-Two changes made the difference: the bank's extraction with its parallel
-fingers merged into devices with nf, which halved each whole-circuit run
-and cut a fifth of a spurs sample (note "Extracted bank with its fingers
-merged"), and a 250 ps step limit in the characterisation's transient. The
-spurs and agreement benches still take about 148 of the 236 CPU-minutes,
-most of it in the 124 ns transient of eight read paths that every sample
-runs (notes "Characterisation transient too slow to read with eight
-extracted banks" and "Whole CI run over its CPU time"); the agreement bench
-needs eight frames of code-8 output to hold one beat of the third
-harmonic's alias (note "Agreement bench: fit window and the drift at
-ss_cold"). The CPU time and the spurs bench's cost stand on
-`signoff/pending`.
+The harmonic and flow benches added about 47 CPU-minutes. A whole-circuit
+run took about two fifths longer than in the run of acc9527 (tap at tt 740
+against 537 s); the rebuilt stage 1 accounts for about 6 % of that in a
+side-by-side run of one deck under the same load, and the rest follows the
+machine's load. The spurs and agreement benches take about 167 of the 321
+CPU-minutes, most of it in the 124 ns transient of eight read paths that
+every sample runs (notes "Characterisation transient too slow to read with
+eight extracted banks" and "Whole CI run over its CPU time"). The CPU time
+and the spurs bench's cost stand on `signoff/pending`.
 
 ## 7. Documents
 
-- `doc/design_review.rst`: the reviews of the plan, of the first circuit, of the change to the stage levels and of the corners work, each finding with its fix and covering bench.
+- `doc/design_review.rst`: the reviews of the plan, of the first circuit, of the change to the stage levels, of the corners work and of the rebuilt stage 1, each finding with its fix and covering bench.
 - `doc/notes/`: one note per design failure met, with cause and fix, and the bank's floorplan (`bank-layout.rst`).
 - `doc/bank_layout.png`: the drawn bank, made by `make layout-png` (`layout/plot.py`).
