@@ -316,7 +316,8 @@ at most 32 bits per port; `spice/sequencer_cosim.inc` is the ngspice side.
 ## 4. Set-up
 
 The project needs ngspice 45, Icarus Verilog, Python 3.11 with pip, KLayout's
-Python module under `$PYTHON_EXE`, Magic and Netgen, and the `signoff` command
+Python module under `$PYTHON_EXE`, Magic and Netgen, OpenROAD and Yosys with
+OpenROAD-flow-scripts in `$FLOW_HOME` (for the sequencer's flow), and the `signoff` command
 with the SKY130 kit under `$PDK_ROOT`, as installed on this kind of machine. `signoff` is the project's sign-off tool: only a last line of
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
