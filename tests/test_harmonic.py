@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from test_post import printed
 from tillertap import harmonic
 from tillertap.harmonic import PATHS, SLOTS, TONE
 from tillertap.measure import FRAME, FS, SLOT
@@ -292,14 +293,7 @@ def test_a_dead_clock_fails(clean):
 # ------------------------------------------------------------------
 
 def run(capsys, *arguments):
-    status = harmonic.main(arguments)
-    out, err = capsys.readouterr()
-    found = {}
-    for line in out.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line: {line}"
-        found[name] = float(value)
-    return status, found, err
+    return printed(capsys, harmonic.main, *arguments)
 
 
 def test_main_prints_every_figure(capsys, tmp_path, monkeypatch):

@@ -34,8 +34,9 @@ def write_record(path, data):
     return path
 
 
-def run(capsys, *arguments):
-    status = post.main(arguments)
+def printed(capsys, main, *arguments):
+    """Exit status, printed figures and error text of a command's main."""
+    status = main(arguments)
     out, err = capsys.readouterr()
     figures = {}
     for line in out.splitlines():
@@ -43,6 +44,10 @@ def run(capsys, *arguments):
         assert equals, f"unparsed line: {line}"
         figures[name] = float(value)
     return status, figures, err
+
+
+def run(capsys, *arguments):
+    return printed(capsys, post.main, *arguments)
 
 
 def run_record(capsys, tmp_path, bench, record):
