@@ -107,7 +107,8 @@ process and supply.
 | sfdr_stretch, model (dBc) | ≥ 42 | 45.47 | 39.83 | 46.81 | stretch, missed at ss_cold |
 | delay_500 | ≤ 50 | | | | stretch, not built (fast) |
 
-At tt the tap has a gain of +0.8 dB at f0 at code 8 (+1.6 dB at ss_cold
+At tt the tap delays codes 8, 4 and 1 by 161.937, 81.933 and 21.931 ns, a
+latency L of 1.933 ns, and has a gain of +0.8 dB at f0 at code 8 (+1.6 dB at ss_cold
 and -1.0 dB at ff_hot). Power at tt is 28.7 mW; the hold bench reads
 17.5 mW at ss_cold and 47.3 mW at ff_hot, where no limit applies (47.4,
 14.9 and 109.4 mW with the earlier stage 1, whose current followed the
