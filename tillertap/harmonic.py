@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tillertap import post, waves
+from tillertap import measure, post, waves
 from tillertap.measure import FS, SLOT
 
 # ------------------------------------------------------------------
@@ -194,11 +194,7 @@ def continuous_amplitude(t, y, start, f=TONE, slots=SLOTS):
         raise ValueError(f"record {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns "
                          f"does not hold the window {start * 1e9:.3f} to "
                          f"{stop * 1e9:.3f} ns")
-    angle = 2 * np.pi * f * t[inside]
-    basis = np.column_stack([np.cos(angle), np.sin(angle),
-                             np.ones(angle.size)])
-    solution, _, _, _ = np.linalg.lstsq(basis, y[inside], rcond=None)
-    return math.hypot(solution[0], solution[1])
+    return abs(measure.tone_fit(t[inside], y[inside], f))
 
 
 # ------------------------------------------------------------------
