@@ -40,24 +40,15 @@ def test_negative_slacks_keep_their_sign_and_the_other_corner_order():
     assert found["hold_slack_fast_ns"] == pytest.approx(0.0400)
 
 
-def test_a_garbled_slack_fails():
-    with pytest.raises(FlowReportError, match="not a number"):
-        flowreport.slacks(case("flow_finish_garbled.rpt"))
-
-
-def test_a_corner_without_its_section_fails():
-    with pytest.raises(FlowReportError, match="-corner fast"):
-        flowreport.slacks(case("flow_finish_no_fast.rpt"))
-
-
-def test_corners_that_disagree_with_the_stock_report_fail():
-    with pytest.raises(FlowReportError, match="differs from the stock"):
-        flowreport.slacks(case("flow_finish_disagree.rpt"))
-
-
-def test_a_tree_without_parasitics_fails():
-    with pytest.raises(FlowReportError, match="32 drivers lack parasitics"):
-        flowreport.slacks(case("flow_finish_unannotated.rpt"))
+@pytest.mark.parametrize("name, message", [
+    ("flow_finish_garbled.rpt",     "not a number"),
+    ("flow_finish_no_fast.rpt",     "-corner fast"),
+    ("flow_finish_disagree.rpt",    "differs from the stock"),
+    ("flow_finish_unannotated.rpt", "32 drivers lack parasitics"),
+])
+def test_a_wrong_final_report_fails(name, message):
+    with pytest.raises(FlowReportError, match=message):
+        flowreport.slacks(case(name))
 
 
 def test_an_untimed_corner_fails():
